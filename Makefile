@@ -1,14 +1,15 @@
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells clean
+.PHONY: all cells stage test unit signoff clean
 
-all: cells
+all: cells sequencer-cosim
 
 cells: $(NETLISTS)
 
@@ -16,7 +17,22 @@ cells: $(NETLISTS)
 build/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
-	@test -s $@
+	@test -s $@ && ! grep -q "IS MISSING" $@
+
+include rtl/rtl.mk
+
+# MAIN JOB
+stage: all
+	signoff sim signoff/hop_ramp.toml stage --corner tt
+
+# TESTS
+unit:
+	python3 -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: unit signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,101 @@
+* RESIDUE READS
+* Each conversion is found from its preset edge. The residue is read on the load 1 ns after samp
+* opens and again 1 ns later, and the references and decisions go into conversions.txt for
+* residue.py. Crossing times come from masks and vecmin, so a missing edge gives a sentinel
+* rather than a failed measure.
+.csparam vcm_c={vcm}
+.csparam vrefp_c={vrefp}
+.csparam vrefn_c={vrefn}
+.csparam vdd_c={vdd}
+.control
+set num_threads=1
+save v(vin) v(phi1_d) v(preset_d) v(pd_d) v(ready_d) v(done) v(samp) v(ld_in) v(ld_top) v(dp) v(dn) v(out) i(vsupply)
+save v(xdut.x) v(xdut.tga) v(xdut.smp) v(xdut.pre) v(xdut.rp) v(xdut.rc) v(xdut.rn)
+* d_cosim lowercases the path that it is given, so the build is linked into the run folder.
+shell ln -sf "$ROOT/build/rtl/sequencer_cosim.vvp" sequencer_cosim.vvp
+if from_zero_c
+  tran 50p $&stop_c uic
+else
+  tran 50p $&stop_c
+end
+let half = vdd_c / 2
+echo "references vcm $&vcm_c vrefp $&vrefp_c vrefn $&vrefn_c" > conversions.txt
+echo "expected $&count_c" >> conversions.txt
+let gap_phi1 = 1
+let gap_transfer = 1
+let index = 0
+while index < count_c
+  let edge = first_c + index + 1
+  meas tran tpre when v(preset_d)=$&half rise=$&edge
+  let tend = tpre + 30n
+  let window = (time gt tpre) and (time lt tend)
+
+  let mask = window and (v(done) lt half)
+  let tcleared = vecmin(time * mask + (1 - mask))
+  let mask = window and (time gt tcleared) and (v(done) gt half)
+  let tdone = vecmin(time * mask + (1 - mask))
+  let mask = window and (v(samp) gt half)
+  let tclose = vecmin(time * mask + (1 - mask))
+  let mask = window and (time gt tclose) and (v(samp) lt half)
+  let topen = vecmin(time * mask + (1 - mask))
+  if topen gt 0.5
+    let topen = tend
+  end
+  let tread1 = topen + 1n
+  let tread2 = topen + 2n
+  if tread2 gt tpre + 24.9n
+    let tread2 = tpre + 24.9n
+  end
+  if tread2 lt tread1
+    let tread2 = tread1
+  end
+  meas tran load1 find v(ld_in) at=$&tread1
+  meas tran top1 find v(ld_top) at=$&tread1
+  meas tran load2 find v(ld_in) at=$&tread2
+  meas tran top2 find v(ld_top) at=$&tread2
+  let read1 = load1 - top1 + vcm_c
+  let read2 = load2 - top2 + vcm_c
+  let tdecide = tpre + 2n
+  meas tran dpv find v(dp) at=$&tdecide
+  meas tran dnv find v(dn) at=$&tdecide
+  let dbit_p = dpv gt half
+  let dbit_n = dnv gt half
+  meas tran vinv find v(vin) at=$&tpre
+
+  let around = (time gt tpre - 2n) and (time lt tpre + 3n)
+  let mask = around and (v(xdut.tga) lt half)
+  let ttga = vecmin(time * mask + (1 - mask))
+  let mask = around and (v(xdut.smp) lt half)
+  let tsmp = vecmin(time * mask + (1 - mask))
+  let mask = around and ((v(xdut.rp) gt half) or (v(xdut.rc) gt half) or (v(xdut.rn) gt half) or (v(xdut.pre) gt half))
+  let tref = vecmin(time * mask + (1 - mask))
+  if tsmp - ttga lt gap_phi1
+    let gap_phi1 = tsmp - ttga
+  end
+  if tref - tsmp lt gap_transfer
+    let gap_transfer = tref - tsmp
+  end
+
+  let preset_ns = tpre * 1e9
+  let read_ns = tread1 * 1e9
+  if tdone gt 0.5
+    echo "conversion $&index vin $&vinv dp $&dbit_p dn $&dbit_n preset_ns $&preset_ns done_ns none read_ns $&read_ns read1 $&read1 read2 $&read2" >> conversions.txt
+  else
+    let done_ns = tdone * 1e9
+    echo "conversion $&index vin $&vinv dp $&dbit_p dn $&dbit_n preset_ns $&preset_ns done_ns $&done_ns read_ns $&read_ns read1 $&read1 read2 $&read2" >> conversions.txt
+  end
+  let index = index + 1
+end
+
+let edge = first_c + 1
+meas tran tfirst when v(phi1_d)=$&half rise=$&edge
+let edge = first_c + count_c + 1
+meas tran tlast when v(phi1_d)=$&half rise=$&edge
+meas tran isupply avg i(vsupply) from=$&tfirst to=$&tlast
+let power_mw = -isupply * vdd_c * 1e3
+let gap_tga_phi1_ps = gap_phi1 * 1e12
+let gap_phi1_transfer_ps = gap_transfer * 1e12
+echo "power_mw = $&power_mw"
+echo "gap_tga_phi1_ps = $&gap_tga_phi1_ps"
+echo "gap_phi1_transfer_ps = $&gap_phi1_transfer_ps"
+.endc

@@ -1,0 +1,83 @@
+* coarse and fine ramps on the output load
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/cells/bias_gen.spice
+.include ../build/cells/coarse_source.spice
+.include ../build/cells/fine_sink.spice
+.param vdd=1.2
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd idet vbp vbpc vbn vbnc bias_gen
+xdetload idet idet 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+
+* RAMPS AND LOAD
+xcoarse vdd 0 vbp vbpc encoarse outc coarse_source
+xfine vdd 0 vbn vbnc enfine outf fine_sink
+vcoarse outc out 0
+vfine outf out 0
+xload out 0 cap_cmim w=15.2u l=15.2u m=1
+
+* EN THROUGH MINIMUM INVERTERS
+vcoarsein coarsein 0 pwl(0 {vdd} 100.2n {vdd} 100.25n 0 108n 0 108.05n {vdd}
++ 120.2n {vdd} 120.25n 0 122.2n 0 122.25n {vdd})
+xcoarsen encoarse coarsein 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xcoarsep encoarse coarsein vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+vfinein finein 0 pwl(0 {vdd} 145n {vdd} 145.05n 0 157n 0 157.05n {vdd})
+xfinen enfine finein 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xfinep enfine finein vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+
+* PRESETS
+* out is pulled to ground before each coarse run and to 0.85 V before the fine run.
+vpreset preset 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 110n 0 110.05n {vdd} 120n {vdd} 120.05n 0
++ 130n 0 130.05n {vdd} 135n {vdd} 135.05n 0)
+xpreset out preset 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+vhigh high 0 0.85
+vhighgate highgate 0 pwl(0 {vdd} 135n {vdd} 135.05n 0 144n 0 144.05n {vdd})
+xhigh out highgate high vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) v(encoarse) v(enfine) i(vcoarse) i(vfine) v(vdd)
+tran 2p 165n 0 5p
+let icoarse = i(vcoarse)
+let ifine = -i(vfine)
+meas tran supply find v(vdd) at=50n
+let half = supply / 2
+
+* SLOPES
+meas tran coarse_rise trig v(out) val=0.2 rise=1 targ v(out) val=0.8 rise=1
+let s1_v_per_ns = 0.6 / coarse_rise / 1e9
+* The fine slope is taken 3 to 10 ns after its enable, once the booster has settled.
+meas tran fine_start find v(out) at=148n
+meas tran fine_end find v(out) at=155n
+let s2_v_per_ns = (fine_start - fine_end) / 7
+let ratio = s1_v_per_ns / s2_v_per_ns
+meas tran i1 avg icoarse from=101n to=103n
+meas tran i2 avg ifine from=148n to=155n
+let i1_ua = i1 * 1e6
+let i2_ua = i2 * 1e6
+
+* TURN-OFF DELAYS
+* From the cell's en crossing vdd/2 falling to the ramp current falling below 10% of its on value.
+let coarse_floor = 0.1 * i1
+let fine_floor = 0.1 * i2
+meas tran coarse_en_fall when v(encoarse)=$&half fall=1 from=121n
+meas tran coarse_gone when icoarse=$&coarse_floor fall=1 from=121n
+meas tran fine_en_fall when v(enfine)=$&half fall=1 from=150n
+meas tran fine_gone when ifine=$&fine_floor fall=1 from=150n
+let coarse_off_ps = (coarse_gone - coarse_en_fall) * 1e12
+let fine_off_ps = (fine_gone - fine_en_fall) * 1e12
+
+echo "s1_v_per_ns = $&s1_v_per_ns"
+echo "s2_v_per_ns = $&s2_v_per_ns"
+echo "ratio = $&ratio"
+echo "coarse_off_ps = $&coarse_off_ps"
+echo "fine_off_ps = $&fine_off_ps"
+echo "i1_ua = $&i1_ua"
+echo "i2_ua = $&i2_ua"
+.endc
+.end

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
+Each finding below was worked by hand from the plan. The fix went into the plan, and the last
+column names the run or test that covers it. A second reading of the plan later added cases S1
+and S2. Runs marked "not built yet" come with the part that they test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A plain TG on out adds about 140 fF of channel that follows the residue, so Cout moves
+       between 380 and 475 fF, the final overshoot by 6 mV, and the residue bends by 3 to 5 mV.
+     - blocker
+     - The next stage's input switch and its top-plate switch are bootstrapped NMOS switches
+       (boot_switch). The fine sink stops before samp opens. Cout is budgeted at 350 fF, flat
+       within 2%.
+     - cout bench (.ac capacitance of out with the load, 0.3 to 0.85 V); stage inl_mv,
+       gain_error_pct and margin_ns
+   * - R2
+     - At ss_cold a minimum-length TG passing 0.6 V is off, so TGa, the vcm reference and the
+       input TGs would not settle.
+     - major
+     - Settle-only switches are CMOS TGs with 0.5 um channels (tgate). Switches on out while a
+       ramp runs are bootstrapped.
+     - tgate bench (on-resistance 0.35 to 0.85 V at ss_cold); stage bench at ss_cold
+   * - R3
+     - Preset and the reference TGs switch on the same edge as TGa, so skew pulls out toward
+       ground while x is still held, a gain error of 1 to 4%.
+     - major
+     - ctrl_buffer orders TGa open, then the input TGs open, then the transfer switches close,
+       each gated on the previous gate line.
+     - stage bench gap_tga_phi1_ps and gap_phi1_transfer_ps, each 50 ps or more
+   * - R4
+     - Waiting for ready after 80 ticks uses the whole 200 ns wake-up allowance.
+     - major
+     - Conversions start at the first sample phase after pd falls. ready is a flag after a
+       parameter count (50 ticks).
+     - sequencer bench (ticks from pd falling to phi1 and to ready); wake bench wake_ns
+   * - R5
+     - The final overshoot (about 38 mV) puts the residue of Vin = 0.35 V below the range.
+     - major
+     - Cos from x to a kick line that falls from vrefp to vrefn at preset lifts every residue
+       by 0.5 Cos/Cf. It is sized once at tt and not trimmed.
+     - stage bench offset_mv, residue_low_v and residue_high_v
+   * - R6
+     - The sequencer's 400 MHz clock costs 0.2 to 0.28 mW that d_cosim never draws, and 170 uA
+       if it runs in sleep.
+     - major
+     - The sequencer gates its clock with the kit's sg13g2_lgcp_1 in sleep. The transistor
+       power target is 0.6 mW, and the flow's power is added beside the power row.
+     - wake bench sleep_ua; stage power_mw (transistors only); flow power_mw (not built yet)
+   * - R7
+     - The lowest residue less the overshoot and a 3 sigma offset reaches 0.27 V, below the
+       fine sink's planned 0.3 V compliance.
+     - major
+     - The fine sink holds 50 MOhm down to 0.25 V.
+     - fine_sink bench rout_min_mohm from 0.25 to 0.85 V
+   * - R8
+     - The load's top plate has about 4 fF of its own, so a later move of the load input shifts
+       the read residue.
+     - minor
+     - The residue is read 1 ns after samp opens and before tick 20.
+     - residue.py test with a load step after sampling; stage read_drift_mv
+   * - R9
+     - A second detection 20 to 22 ns after preset reaches the sequencer only after tick 20
+       and would be flagged late.
+     - minor
+     - stop_logic holds done until the next preset, and the sequencer reads it two ticks into
+       the next conversion.
+     - sequencer bench cases at 19.5, 21.5 and 24 ns and with no detection
+   * - R10
+     - kT/C and detector noise add 0.36 mV rms at the input, so a noise-free model overstates
+       SNDR.
+     - minor
+     - The model carries the three noise terms from seeded generators, and the detector's
+       noise target is 0.2 mV.
+     - sndr bench with and without noise (not built yet); noise bench input_noise_mv

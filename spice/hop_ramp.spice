@@ -1,0 +1,61 @@
+.subckt hop_ramp vdd vss vin vrefp vcm vrefn phi1 strobe preset ramp pd out samp dp dn done
+
+* PHASES
+xctrl vdd vss phi1 strobe preset ramp pd dp dn tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb pre
++ strobe_b ramp_b pd_b pdb ctrl_buffer
+
+* BIAS
+xbias vdd vss pd_b idet vbp vbpc vbn vbnc bias_gen
+
+* SAMPLING
+xsin vdd vss vin bs smp smpb tgate
+xsout vdd vss vin out smp smpb tgate
+xtga vdd vss x vcm tga tgab tgate
+* The top plates face x, so the bottom plates' substrate capacitance hangs on driven nodes.
+XCS x bs cap_cmim w=10e-6 l=10e-6 m=1
+XCF x out cap_cmim w=10e-6 l=10e-6 m=1
+
+* REFERENCES
+* The fine ramp's current through Cs flows in the selected reference switch, so the three
+* on-resistances are matched: eight units on vrefp, where only the PMOS conducts well, six on
+* vcm and three on vrefn give 190, 110 and 110 Ohm at tt and 190, 380 and 130 Ohm at ss_cold.
+xrp1 vdd vss vrefp bs rp rpb tgate
+xrp2 vdd vss vrefp bs rp rpb tgate
+xrp3 vdd vss vrefp bs rp rpb tgate
+xrp4 vdd vss vrefp bs rp rpb tgate
+xrp5 vdd vss vrefp bs rp rpb tgate
+xrp6 vdd vss vrefp bs rp rpb tgate
+xrp7 vdd vss vrefp bs rp rpb tgate
+xrp8 vdd vss vrefp bs rp rpb tgate
+xrc1 vdd vss vcm bs rc rcb tgate
+xrc2 vdd vss vcm bs rc rcb tgate
+xrc3 vdd vss vcm bs rc rcb tgate
+xrc4 vdd vss vcm bs rc rcb tgate
+xrc5 vdd vss vcm bs rc rcb tgate
+xrc6 vdd vss vcm bs rc rcb tgate
+xrn1 vdd vss vrefn bs rn rnb tgate
+xrn2 vdd vss vrefn bs rn rnb tgate
+xrn3 vdd vss vrefn bs rn rnb tgate
+
+* OFFSET CANCEL
+* The kick line rises from vrefn to vrefp at preset and lowers every residue by 0.5 Cos/Cf.
+* At tt the load's top-plate injection and TGa's injection outweigh the final overshoot, so the
+* kick runs this way, with Cos at the smallest MIM (2.5 fF, about 8 mV).
+XCOS x kick cap_cmim w=1.3e-6 l=1.3e-6 m=1
+xkp vdd vss vrefp kick xfer xferb tgate
+xkn vdd vss vrefn kick xferb xfer tgate
+
+* PRESET
+XMPRE out pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* DETECTOR AND RAMPS
+xdet vdd vss x vcm idet pd_b det detector
+xstop vdd vss det pre ramp_b xfer coarse_en fine_en samp done stop_logic
+xcoarse vdd vss vbp vbpc coarse_en out coarse_source
+xfine vdd vss vbn vbnc fine_en out fine_sink
+
+* SUB-ADC
+xladder vdd vss vrefp vrefn pd_b thp thn ref_ladder
+xcmpp vdd vss strobe_b vin thp dp strongarm
+xcmpn vdd vss strobe_b thn vin dn strongarm
+.ends hop_ramp
