@@ -14,9 +14,9 @@ save v(xdut.x) v(xdut.tga) v(xdut.smp) v(xdut.pre) v(xdut.rp) v(xdut.rc) v(xdut.
 * d_cosim lowercases the path that it is given, so the build is linked into the run folder.
 shell ln -sf "$ROOT/build/rtl/sequencer_cosim.vvp" sequencer_cosim.vvp
 if from_zero_c
-  tran 50p $&stop_c uic
+  tran 50p $&stop_c 0 $&step_c uic
 else
-  tran 50p $&stop_c
+  tran 50p $&stop_c 0 $&step_c
 end
 let half = vdd_c / 2
 echo "references vcm $&vcm_c vrefp $&vrefp_c vrefn $&vrefn_c" > conversions.txt

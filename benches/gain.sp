@@ -16,6 +16,7 @@ vin_source vin_s 0 pwl(0 0.551
 + 372.0125n 0.355 372.2125n 0.682)
 
 .csparam from_zero_c=0
+.csparam step_c=50e-12
 .csparam first_c=2
 .csparam count_c=6
 .csparam stop_c=425e-9

@@ -21,6 +21,7 @@ vin_source vin_s 0 pwl(0 0.355
 + 872.0125n 0.812333 872.2125n 0.845000)
 
 .csparam from_zero_c=0
+.csparam step_c=50e-12
 .csparam first_c=2
 .csparam count_c=16
 .csparam stop_c=925e-9

@@ -4,7 +4,8 @@ hop_ramp start-up from a supply ramp
 
 * SUPPLY RAMP
 * Every node starts at 0 V (uic). The clock and reset wait for the end of the 10 us ramp, so the
-* sequencer's first conversion is at 10021.5 ns, and the last four of eight are judged.
+* sequencer's first conversion is at 10021.5 ns, and the last four of eight are judged. The
+* largest step is 1 ns, because 50 ps over the quiet ramp would cost 200,000 steps.
 vsupply vdd 0 pwl(0 0 10u {vdd})
 .param start=10u
 .include sequencer.inc
@@ -19,6 +20,7 @@ vin_source vin_s 0 pwl(0 0.36
 + 10372.0125n 0.52 10372.2125n 0.70)
 
 .csparam from_zero_c=1
+.csparam step_c=1e-9
 .csparam first_c=4
 .csparam count_c=4
 .csparam stop_c=10425e-9

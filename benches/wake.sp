@@ -20,6 +20,7 @@ vin_source vin_s 0 pwl(0 0.36
 + 1557.0125n 0.36 1557.2125n 0.84)
 
 .csparam from_zero_c=0
+.csparam step_c=50e-12
 .csparam first_c=0
 .csparam count_c=12
 .csparam stop_c=1610e-9
