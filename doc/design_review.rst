@@ -22,22 +22,25 @@ and S2. Runs marked "not built yet" come with the part that they test.
      - The next stage's input switch and its top-plate switch are bootstrapped NMOS switches
        (boot_switch). The fine sink stops before samp opens. Cout is budgeted at 350 fF, flat
        within 2%.
-     - cout bench (.ac capacitance of out with the load, 0.3 to 0.85 V); stage inl_mv,
-       gain_error_pct and margin_ns
+     - cout bench (capacitance of out with the load, 0.3 to 0.85 V, from a transient because
+       the bootstrapped switches have no DC operating point), row cout_flatness; stage
+       inl_mv, gain_error_pct and margin_ns
    * - R2
      - At ss_cold a minimum-length TG passing 0.6 V is off, so TGa, the vcm reference and the
        input TGs would not settle.
      - major
      - Settle-only switches are CMOS TGs with 0.5 um channels (tgate). Switches on out while a
        ramp runs are bootstrapped.
-     - tgate bench (on-resistance 0.35 to 0.85 V at ss_cold); stage bench at ss_cold
+     - tgate bench r_unit_max_ohm over 0.35 to 0.85 V at every corner, row
+       sample_switch_resistance; stage bench at ss_cold
    * - R3
      - Preset and the reference TGs switch on the same edge as TGa, so skew pulls out toward
        ground while x is still held, a gain error of 1 to 4%.
      - major
      - ctrl_buffer orders TGa open, then the input TGs open, then the transfer switches close,
        each gated on the previous gate line.
-     - stage bench gap_tga_phi1_ps and gap_phi1_transfer_ps, each 50 ps or more
+     - stage bench gap_tga_phi1_ps and gap_phi1_transfer_ps, rows transfer_gap_tga_phi1 and
+       transfer_gap_phi1_switches (50 ps or more)
    * - R4
      - Waiting for ready after 80 ticks uses the whole 200 ns wake-up allowance.
      - major
@@ -49,26 +52,31 @@ and S2. Runs marked "not built yet" come with the part that they test.
      - major
      - Cos from x to a kick line that falls from vrefp to vrefn at preset lifts every residue
        by 0.5 Cos/Cf. It is sized once at tt and not trimmed.
-     - stage bench offset_mv, residue_low_v and residue_high_v
+     - stage bench offset_mv, residue_low_v and residue_high_v, rows residue_offset,
+       residue_low and residue_high. Cos came out the other way round (see the design
+       failures).
    * - R6
      - The sequencer's 400 MHz clock costs 0.2 to 0.28 mW that d_cosim never draws, and 170 uA
        if it runs in sleep.
      - major
      - The sequencer gates its clock with the kit's sg13g2_lgcp_1 in sleep. The transistor
        power target is 0.6 mW, and the flow's power is added beside the power row.
-     - wake bench sleep_ua; stage power_mw (transistors only); flow power_mw (not built yet)
+     - wake bench sleep_ua, row sleep_current; stage power_mw (transistors only); flow power_mw
+       (not built yet)
    * - R7
      - The lowest residue less the overshoot and a 3 sigma offset reaches 0.27 V, below the
        fine sink's planned 0.3 V compliance.
      - major
-     - The fine sink holds 50 MOhm down to 0.25 V.
-     - fine_sink bench rout_min_mohm from 0.25 to 0.85 V
+     - The fine sink holds 50 MOhm down to 0.25 V. The first cut is a regulated cascode that
+       holds 2.7 to 17 MOhm, so the row is open.
+     - fine_sink bench rout_min_mohm from 0.25 to 0.85 V, row fine_sink_rout (pending)
    * - R8
      - The load's top plate has about 4 fF of its own, so a later move of the load input shifts
        the read residue.
      - minor
      - The residue is read 1 ns after samp opens and before tick 20.
-     - residue.py test with a load step after sampling; stage read_drift_mv
+     - residue.py test with a load step after sampling; stage read_drift_mv, row
+       residue_read_drift
    * - R9
      - A second detection 20 to 22 ns after preset reaches the sequencer only after tick 20
        and would be flagged late.
@@ -83,3 +91,20 @@ and S2. Runs marked "not built yet" come with the part that they test.
      - The model carries the three noise terms from seeded generators, and the detector's
        noise target is 0.2 mV.
      - sndr bench with and without noise (not built yet); noise bench input_noise_mv
+   * - S1
+     - With Cs/Cf = 1 + d the interstage gain is off by d/2, but a fit against 2 Vin - D Vref
+       lets the D term absorb most of it: at d = 3% and six inputs the figure reads 0.73%.
+     - major
+     - residue.py also fits residue = a + g Vin + b D and reports the larger of |g/2 - 1| and
+       the slope error as gain_error_pct.
+     - residue.py test with Cs/Cf = 1.03 (gain error 1.5%); gain bench over the mismatch run
+   * - S2
+     - The fine ramp's current through Cs flows in the selected reference switch. With a TG
+       sized only for settling, the trip point moves by 1 to 6 mV with D, a step the fit
+       can't remove.
+     - major
+     - The reference switches are sized to match: eight TG units on vrefp, six on vcm and
+       three on vrefn, within 83 Ohm at tt and 242 Ohm at ss_cold. At tt the first cut with
+       two units on vrefp put D = +1 residues 3.5 mV high, which confirmed the case.
+     - tgate bench ref_spread_ohm, row reference_switch_match (500 Ohm or less); stage inl_mv
+       at every corner
