@@ -22,13 +22,13 @@ C {lab_pin.sym} 680 0 0 0 {name=l5 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 720 -30 0 1 {name=l6 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 720 0 0 1 {name=l7 sig_type=std_logic lab=vdd}
 T {cascode, gm/Id 10.6, 24u keeps drain junction on out near 5 fF} 790 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MI0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MI0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l8 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1380 0 0 0 {name=l9 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1420 30 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {en inverter} 1490 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MI1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {en inverter, 1 um so the cascode gate turns off within 60 ps at ss_cold} 1490 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MI1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l12 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2080 0 0 0 {name=l13 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2120 -30 0 1 {name=l14 sig_type=std_logic lab=vdd}

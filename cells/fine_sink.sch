@@ -10,18 +10,18 @@ C {ipin.sym} -400 80 0 0 {name=p102 lab=vbn}
 C {ipin.sym} -400 120 0 0 {name=p103 lab=vbnc}
 C {ipin.sym} -400 160 0 0 {name=p104 lab=en}
 C {opin.sym} -400 200 0 0 {name=p105 lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 w=12u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 w=15u l=1u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=nd}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {10 uA sink at gm/Id 18, same as the bias_gen replica} 90 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MN1 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12.5 uA sink at gm/Id 18, five fingers of the bias_gen replica's density, so the fine phase fits 22 ns at ss_cold} 90 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MN1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l4 sig_type=std_logic lab=out}
 C {lab_pin.sym} 680 0 0 0 {name=l5 sig_type=std_logic lab=cg}
 C {lab_pin.sym} 720 30 0 1 {name=l6 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 720 0 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {regulated cascode, gm/Id 22, short L lifts cg for booster headroom} 790 -60 0 0 0.2 0.2 {}
+T {regulated cascode at the same density, gm/Id 22, short L lifts cg for booster headroom} 790 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MR0 w=3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l8 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1380 0 0 0 {name=l9 sig_type=std_logic lab=vbn}
@@ -116,13 +116,13 @@ C {sg13g2_pr/cap_cmim.sym} 1400 780 0 0 {name=CB model=cap_cmim w=4.4u l=4.4u m=
 C {lab_pin.sym} 1400 750 0 1 {name=l68 sig_type=std_logic lab=bo}
 C {lab_pin.sym} 1400 810 0 1 {name=l69 sig_type=std_logic lab=vss}
 T {bo rests at vdd, its 30 fF lifts cg most of the way at turn-on} 1490 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=MI0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=MI0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 750 0 1 {name=l70 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2080 780 0 0 {name=l71 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2120 810 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 780 0 1 {name=l73 sig_type=std_logic lab=vss}
-T {en inverter} 2190 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 780 0 0 {name=MI1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {en inverter, 1 um for a quick stop at ss_cold} 2190 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 780 0 0 {name=MI1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 810 0 1 {name=l74 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2780 780 0 0 {name=l75 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2820 750 0 1 {name=l76 sig_type=std_logic lab=vdd}

@@ -53,8 +53,8 @@ and S2. Runs marked "not built yet" come with the part that they test.
      - Cos from x to a kick line that falls from vrefp to vrefn at preset lifts every residue
        by 0.5 Cos/Cf. It is sized once at tt and not trimmed.
      - stage bench offset_mv, residue_low_v and residue_high_v, rows residue_offset,
-       residue_low and residue_high. Cos came out the other way round (see the design
-       failures).
+       residue_low and residue_high (pending at ss_cold and ff_hot). Cos came out at
+       the smallest MIM (see the design failures).
    * - R6
      - The sequencer's 400 MHz clock costs 0.2 to 0.28 mW that d_cosim never draws, and 170 uA
        if it runs in sleep.

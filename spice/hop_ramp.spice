@@ -38,12 +38,12 @@ xrn2 vdd vss vrefn bs rn rnb tgate
 xrn3 vdd vss vrefn bs rn rnb tgate
 
 * OFFSET CANCEL
-* The kick line rises from vrefn to vrefp at preset and lowers every residue by 0.5 Cos/Cf.
-* At tt the load's top-plate injection and TGa's injection outweigh the final overshoot, so the
-* kick runs this way, with Cos at the smallest MIM (2.5 fF, about 8 mV).
-XCOS x kick cap_cmim w=1.3e-6 l=1.3e-6 m=1
-xkp vdd vss vrefp kick xfer xferb tgate
-xkn vdd vss vrefn kick xferb xfer tgate
+* The kick line falls from vrefp to vrefn at preset and lifts every residue by 0.5 Cos/Cf.
+* At tt the next stage's top-plate injection and TGa's injection nearly cancel the final
+* overshoot, so Cos is the smallest MIM (1.14 um square, about 2 fF, 6.5 mV).
+XCOS x kick cap_cmim w=1.14e-6 l=1.14e-6 m=1
+xkp vdd vss vrefp kick xferb xfer tgate
+xkn vdd vss vrefn kick xfer xferb tgate
 
 * PRESET
 XMPRE out pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -58,4 +58,39 @@ xfine vdd vss vbn vbnc fine_en out fine_sink
 xladder vdd vss vrefp vrefn pd_b thp thn ref_ladder
 xcmpp vdd vss strobe_b vin thp dp strongarm
 xcmpn vdd vss strobe_b thn vin dn strongarm
+* WIRE LOADS
+* Estimated at 0.2 fF/um over the routes of a compact floorplan, until the core is extracted.
+cw_x x vss 3f
+cw_out out vss 10f
+cw_bs bs vss 4f
+cw_kick kick vss 1f
+cw_vin vin vss 6f
+cw_vcm vcm vss 8f
+cw_vrefp vrefp vss 8f
+cw_vrefn vrefn vss 8f
+cw_det det vss 2f
+cw_coarse coarse_en vss 3f
+cw_fine fine_en vss 3f
+cw_samp samp vss 6f
+cw_tga tga vss 4f
+cw_tgab tgab vss 4f
+cw_smp smp vss 6f
+cw_smpb smpb vss 6f
+cw_xfer xfer vss 6f
+cw_xferb xferb vss 6f
+cw_rp rp vss 6f
+cw_rpb rpb vss 6f
+cw_rc rc vss 6f
+cw_rcb rcb vss 6f
+cw_rn rn vss 6f
+cw_rnb rnb vss 6f
+cw_pre pre vss 4f
+cw_strobe strobe_b vss 4f
+cw_ramp ramp_b vss 4f
+cw_pd pd_b vss 6f
+cw_vbp vbp vss 4f
+cw_vbpc vbpc vss 4f
+cw_vbn vbn vss 4f
+cw_vbnc vbnc vss 4f
+cw_idet idet vss 4f
 .ends hop_ramp

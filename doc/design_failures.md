@@ -36,7 +36,8 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 ## Stage
 
 - **Residues with D = +1 sat 3.5 mV high.** The fine ramp's current through Cs (about 2.3 uA) flows in the selected reference switch, and two TG units on vrefp gave 770 Ohm against 165 Ohm on vcm and vrefn, because only the PMOS conducts well at 0.85 V. The reference switches are now eight, six and three units, within about 80 Ohm at tt and 250 Ohm at ss_cold.
-- **The planned offset cancel pushed the wrong way.** With Cos = 8 fF kicked from vrefp to vrefn, the fit's offset was +33 mV, because the load's top-plate switch injection and TGa's injection outweigh the final overshoot at tt. Cos is now the smallest MIM (2.5 fF), kicked from vrefn to vrefp.
+- **The planned offset cancel was far too large.** With Cos = 8 fF kicked from vrefp to vrefn, the fit's offset was +33 mV at tt, because the next stage's top-plate switch injection and TGa's injection nearly cancel the final overshoot there. Cos is now the smallest MIM (1.14 um square, about 2 fF).
+- **Transfer margin fell to 2.7 ns at ss_cold with wire loads.** The estimated wire loads slowed both ramps by a few percent, and every 100 ps on the coarse stop costs 0.8 ns of fine phase when the ramps differ by eight. The stop logic now reaches each ramp within three gates, the ramp cells' enable inverters are 1 um wide, and the fine sink runs at 12.5 uA (S1/S2 = 6.6), which gives 5.2 ns at ss_cold.
 
 ## Flow
 
