@@ -30,6 +30,8 @@ unit:
 	python3 -m pytest -q tests
 
 signoff: all
+	@echo "Open items, from signoff/pending:"
+	@cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: unit signoff

@@ -68,7 +68,7 @@ and S2. Runs marked "not built yet" come with the part that they test.
        fine sink's planned 0.3 V compliance.
      - major
      - The fine sink holds 50 MOhm down to 0.25 V. The first cut is a regulated cascode that
-       holds 2.7 to 17 MOhm, so the row is open.
+       holds 2.1 to 13.6 MOhm, so the row is open.
      - fine_sink bench rout_min_mohm from 0.25 to 0.85 V, row fine_sink_rout (pending)
    * - R8
      - The load's top plate has about 4 fF of its own, so a later move of the load input shifts

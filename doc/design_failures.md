@@ -13,7 +13,7 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 
 ## Bias generator and ramps
 
-- **Plain cascode sink held too little output resistance.** The kit's NMOS has an Early voltage of only 1.5 to 3 V at any length, so a plain cascode fine sink gave 0.8 to 3 MOhm. It is now a regulated cascode, three to eight times better but still short of 50 MOhm (6.5 MOhm at tt, 2.7 at ff_hot near 0.25 V).
+- **Plain cascode sink held too little output resistance.** The kit's NMOS has an Early voltage of only 1.5 to 3 V at any length, so a plain cascode fine sink gave 0.8 to 3 MOhm. It is now a regulated cascode, three to eight times better but still short of 50 MOhm (5.2 MOhm at tt and 2.1 at ff_hot near 0.25 V, with the sink at 12.5 uA).
 - **Two-stage booster was too slow at turn-on.** A Miller-compensated booster reached 82, 232 and 36 MOhm at tt, ss_cold and ff_hot, but stalled for about 8 ns at turn-on at ss_cold, slew-limited by its tail current into Cc, and rang with a smaller Cc. It was not adopted.
 - **Booster poles made I2 ring.** The booster's first sizes (a 16 um / 1 um pair and a 2 um / 2 um mirror) put internal poles near 70 MHz, and I2 rang for 10 ns. The devices were shrunk.
 - **Booster drew 75 uA while off.** With the booster tied straight to the cascode gate, one pair device conducted backwards while the gate was held at vss. A TG now isolates the booster while off, and a 30 fF capacitor on its output precharges the gate at turn-on.
