@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
 Each finding below was worked by hand from the plan. The fix went into the plan, and the last
-column names the run or test that covers it. A second reading of the plan later added cases S1
+column names the run or test that covers it. Figures in the table come from schematic runs of
+those benches. A second reading of the plan later added cases S1
 and S2. Runs marked "not built yet" come with the part that they test.
 
 .. list-table::
