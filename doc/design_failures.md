@@ -39,6 +39,11 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **The planned offset cancel was far too large.** With Cos = 8 fF kicked from vrefp to vrefn, the fit's offset was +33 mV at tt, because the next stage's top-plate switch injection and TGa's injection nearly cancel the final overshoot there. Cos is now the smallest MIM (1.14 um square, about 2 fF).
 - **Transfer margin fell to 2.7 ns at ss_cold with wire loads.** The estimated wire loads slowed both ramps by a few percent, and every 100 ps on the coarse stop costs 0.8 ns of fine phase when the ramps differ by eight. The stop logic now reaches each ramp within three gates, the ramp cells' enable inverters are 1 um wide, and the fine sink runs at 12.5 uA (S1/S2 = 6.6), which gives 5.2 ns at ss_cold.
 
+## Benches
+
+- **No operating point at ss_cold.** The boost capacitors of the bootstrapped switches and the summing node x have no DC path, and at -40 C the leakage that gmin leans on is too small, so gmin stepping, source stepping and the transient fallback all failed on the stage. Every bench now runs with rshunt = 1 TOhm, which leaks 1 pA.
+- **Start-up bench ran for tens of minutes.** With the largest step at 50 ps, the 10 us supply ramp cost 200,000 steps. The start-up bench allows 1 ns steps, and its judged conversions are checked only against the function test.
+
 ## Flow
 
 - **Netlists without devices.** The environment set PDK to another kit, so xschem found no device symbols and wrote netlists whose devices were only comments. The Makefile now sets the kit itself and fails on a netlist with a missing symbol.
