@@ -1,6 +1,7 @@
 * RESIDUE READS
 * Each conversion is found from its preset edge. The residue is read on the load 1 ns after samp
-* opens and again 1 ns later, and the references and decisions go into conversions.txt for
+* opens and again 1 ns later, as the next stage resolves it against its own replica node, and the
+* references, decisions and the points of the offset breakdown go into conversions.txt for
 * residue.py. Crossing times come from masks and vecmin, so a missing edge gives a sentinel
 * rather than a failed measure.
 .csparam vcm_c={vcm}
@@ -9,8 +10,8 @@
 .csparam vdd_c={vdd}
 .control
 set num_threads=1
-save v(vin) v(phi1_d) v(preset_d) v(pd_d) v(ready_d) v(done) v(samp) v(ld_in) v(ld_top) v(dp) v(dn) v(out) i(vsupply)
-save v(xdut.x) v(xdut.tga) v(xdut.smp) v(xdut.pre) v(xdut.rp) v(xdut.rc) v(xdut.rn)
+save v(vin) v(phi1_d) v(preset_d) v(pd_d) v(ready_d) v(done) v(samp) v(ld_in) v(ld_top) v(ld_ref) v(dp) v(dn) v(out) i(vsupply)
+save v(xdut.x) v(xdut.xr) v(xdut.det) v(xdut.fine_enb) v(xdut.tga) v(xdut.smp) v(xdut.pre) v(xdut.rp) v(xdut.rc) v(xdut.rn)
 * d_cosim lowercases the path that it is given, so the build is linked into the run folder.
 shell ln -sf "$ROOT/build/rtl/sequencer_cosim.vvp" sequencer_cosim.vvp
 if from_zero_c
@@ -19,6 +20,7 @@ else
   tran 50p $&stop_c 0 $&step_c
 end
 let half = vdd_c / 2
+let xgap = v(xdut.x) - v(xdut.xr)
 echo "references vcm $&vcm_c vrefp $&vrefp_c vrefn $&vrefn_c" > conversions.txt
 echo "expected $&count_c" >> conversions.txt
 let gap_phi1 = 1
@@ -51,10 +53,12 @@ while index < count_c
   end
   meas tran load1 find v(ld_in) at=$&tread1
   meas tran top1 find v(ld_top) at=$&tread1
+  meas tran ref1 find v(ld_ref) at=$&tread1
   meas tran load2 find v(ld_in) at=$&tread2
   meas tran top2 find v(ld_top) at=$&tread2
-  let read1 = load1 - top1 + vcm_c
-  let read2 = load2 - top2 + vcm_c
+  meas tran ref2 find v(ld_ref) at=$&tread2
+  let read1 = load1 - top1 + ref1
+  let read2 = load2 - top2 + ref2
   let tdecide = tpre + 2n
   meas tran dpv find v(dp) at=$&tdecide
   meas tran dnv find v(dn) at=$&tdecide
@@ -76,6 +80,32 @@ while index < count_c
     let gap_transfer = tref - tsmp
   end
 
+  * OFFSET BREAKDOWN POINTS
+  * out where x crosses xr after the first detection, where the fine enable rises, and where samp
+  * opens. det is undecided while x and xr are both held, so the first detection is its first
+  * rise after preset has pulled it low. The masks find each edge, and meas then interpolates it,
+  * since out moves 2 mV in one 50 ps step.
+  let mask = window and (v(xdut.det) lt half)
+  let tdet_low = vecmin(time * mask + (1 - mask))
+  let mask = window and (time gt tdet_low) and (v(xdut.det) gt half)
+  let tfirst_det = vecmin(time * mask + (1 - mask))
+  let mask = window and (time gt tfirst_det) and (v(xdut.x) lt v(xdut.xr))
+  let tcross = vecmin(time * mask + (1 - mask))
+  let mask = window and (time gt tcross) and (v(xdut.fine_enb) gt half)
+  let tstop = vecmin(time * mask + (1 - mask))
+  if (tfirst_det lt 0.5) and (tcross lt 0.5) and (tstop lt 0.5) and (topen lt tend)
+    let tsearch = tcross - 100p
+    meas tran tcross_at when xgap=0 fall=1 from=$&tsearch
+    let tsearch = tstop - 100p
+    meas tran tstop_at when v(xdut.fine_enb)=$&half rise=1 from=$&tsearch
+    meas tran out_cross find v(out) at=$&tcross_at
+    meas tran out_stop find v(out) at=$&tstop_at
+    meas tran out_open find v(out) at=$&topen
+    set points_ok
+  else
+    unset points_ok
+  end
+
   let preset_ns = tpre * 1e9
   let read_ns = tread1 * 1e9
   if tdone gt 0.5
@@ -83,6 +113,11 @@ while index < count_c
   else
     let done_ns = tdone * 1e9
     echo "conversion $&index vin $&vinv dp $&dbit_p dn $&dbit_n preset_ns $&preset_ns done_ns $&done_ns read_ns $&read_ns read1 $&read1 read2 $&read2" >> conversions.txt
+  end
+  if $?points_ok
+    echo "breakdown $&index out_cross $&out_cross out_stop $&out_stop out_open $&out_open" >> conversions.txt
+  else
+    echo "breakdown $&index out_cross none out_stop none out_open none" >> conversions.txt
   end
   let index = index + 1
 end

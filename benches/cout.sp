@@ -2,7 +2,7 @@ hop_ramp capacitance of out with the next stage attached
 .include ../spice/hop_ramp.spice
 .include ../spice/load_replica.spice
 .include stage_bench.inc
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
 
 * TRANSFER STATE
 * The stage samples for 20 ns and presets once, so the load's boost capacitors are charged and

@@ -13,8 +13,8 @@ xbias vdd 0 pd idet vbp vbpc vbn vbnc bias_gen
 xdetload idet idet 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * DEVICE UNDER TEST
-ven en 0 {vdd}
-xdut vdd 0 vbn vbnc en out fine_sink
+venb enb 0 0
+xdut vdd 0 vbn vbnc enb out fine_sink
 vout out 0 {vcm}
 
 .option method=gear reltol=1e-4

@@ -3,7 +3,7 @@ hop_ramp input above the range, then two normal conversions
 .include ../spice/load_replica.spice
 .include sequencer.inc
 .include stage_bench.inc
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
 .param start=0
 
 * RUN AND INPUT
@@ -14,7 +14,7 @@ vin_source vin_s 0 pwl(0 0.6 122.0125n 0.6 122.2125n 1.1 172.0125n 1.1 172.2125n
 + 222.0125n 0.40 222.2125n 0.80 272.0125n 0.80 272.2125n 0.55)
 
 .control
-save v(late_d) v(xdut.coarse_en) v(xdut.fine_en)
+save v(late_d) v(xdut.coarse_en) v(xdut.fine_enb)
 .endc
 
 .csparam from_zero_c=0
@@ -29,11 +29,11 @@ save v(late_d) v(xdut.coarse_en) v(xdut.fine_en)
 .control
 meas tran samp_after find v(samp) at=172.5n
 meas tran coarse_after find v(xdut.coarse_en) at=172.5n
-meas tran fine_after find v(xdut.fine_en) at=172.5n
+meas tran fine_after find v(xdut.fine_enb) at=172.5n
 meas tran late_before find v(late_d) at=170n
 meas tran late_after find v(late_d) at=180n
 let half = vdd_c / 2
-let ended = (samp_after lt half) and (coarse_after lt half) and (fine_after lt half)
+let ended = (samp_after lt half) and (coarse_after lt half) and (fine_after gt half)
 let late_raised = (late_before lt half) and (late_after gt half)
 echo "ended_at_tick20 = $&ended"
 echo "late_raised = $&late_raised"

@@ -15,7 +15,7 @@ xdetload idet idet 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * RAMPS AND LOAD
 xcoarse vdd 0 vbp vbpc encoarse outc coarse_source
-xfine vdd 0 vbn vbnc enfine outf fine_sink
+xfine vdd 0 vbn vbnc enbfine outf fine_sink
 vcoarse outc out 0
 vfine outf out 0
 xload out 0 cap_cmim w=15.2u l=15.2u m=1
@@ -25,9 +25,9 @@ vcoarsein coarsein 0 pwl(0 {vdd} 100.2n {vdd} 100.25n 0 108n 0 108.05n {vdd}
 + 120.2n {vdd} 120.25n 0 122.2n 0 122.25n {vdd})
 xcoarsen encoarse coarsein 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xcoarsep encoarse coarsein vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-vfinein finein 0 pwl(0 {vdd} 145n {vdd} 145.05n 0 157n 0 157.05n {vdd})
-xfinen enfine finein 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xfinep enfine finein vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+vfinein finein 0 pwl(0 0 145n 0 145.05n {vdd} 157n {vdd} 157.05n 0)
+xfinen enbfine finein 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xfinep enbfine finein vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 
 * PRESETS
 * out is pulled to ground before each coarse run and to 0.85 V before the fine run.
@@ -41,7 +41,7 @@ xhigh out highgate high vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(encoarse) v(enfine) i(vcoarse) i(vfine) v(vdd)
+save v(out) v(encoarse) v(enbfine) i(vcoarse) i(vfine) v(vdd)
 tran 2p 165n 0 5p
 let icoarse = i(vcoarse)
 let ifine = -i(vfine)
@@ -62,12 +62,12 @@ let i1_ua = i1 * 1e6
 let i2_ua = i2 * 1e6
 
 * TURN-OFF DELAYS
-* From the cell's en crossing vdd/2 falling to the ramp current falling below 10% of its on value.
+* From the cell's enable crossing vdd/2 (en falling, enb rising) to the ramp current falling below 10% of its on value.
 let coarse_floor = 0.1 * i1
 let fine_floor = 0.1 * i2
 meas tran coarse_en_fall when v(encoarse)=$&half fall=1 from=121n
 meas tran coarse_gone when icoarse=$&coarse_floor fall=1 from=121n
-meas tran fine_en_fall when v(enfine)=$&half fall=1 from=150n
+meas tran fine_en_fall when v(enbfine)=$&half rise=1 from=150n
 meas tran fine_gone when ifine=$&fine_floor fall=1 from=150n
 let coarse_off_ps = (coarse_gone - coarse_en_fall) * 1e12
 let fine_off_ps = (fine_gone - fine_en_fall) * 1e12

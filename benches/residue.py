@@ -21,6 +21,7 @@ def parse(lines):
     expected = None
     wake_ns = None
     conversions = []
+    breakdowns = {}
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words:
@@ -47,6 +48,12 @@ def parse(lines):
                     "read1": float(fields["read1"]),
                     "read2": float(fields["read2"]),
                 })
+            elif words[0] == "breakdown":
+                fields = dict(zip(words[2::2], words[3::2]))
+                points = {}
+                for key in ("out_cross", "out_stop", "out_open"):
+                    points[key] = None if fields[key] == "none" else float(fields[key])
+                breakdowns[int(words[1])] = points
             else:
                 raise ValueError(words[0])
         except (KeyError, ValueError, IndexError) as error:
@@ -65,6 +72,14 @@ def parse(lines):
                 raise BenchError(f"conversion {item['index']}: {key} is not a number")
         if item["dp"] not in (0, 1) or item["dn"] not in (0, 1):
             raise BenchError(f"conversion {item['index']}: decision bits must be 0 or 1")
+        if item["index"] not in breakdowns:
+            raise BenchError(f"conversion {item['index']}: no breakdown line")
+        item.update(breakdowns.pop(item["index"]))
+        for key in ("out_cross", "out_stop", "out_open"):
+            if item[key] is not None and not math.isfinite(item[key]):
+                raise BenchError(f"conversion {item['index']}: {key} is not a number")
+    if breakdowns:
+        raise BenchError(f"breakdown of conversion {min(breakdowns)}, which is not there")
     return references, conversions, wake_ns
 
 
@@ -143,6 +158,7 @@ def figures(references, conversions):
         decisions.append(d)
     if len(ideal) < 3:
         raise BenchError("fewer than three conversions with a valid decision")
+    terms = breakdown(references, conversions)
     slope, offset = line_fit(ideal, measured)
     inl = max(abs(y - (offset + slope * x)) for x, y in zip(ideal, measured))
     gain_error = abs(slope - 1)
@@ -159,7 +175,30 @@ def figures(references, conversions):
         "residue_high_v": max(measured) + vcm,
         "late_conversions": late,
         "read_drift_mv": drift * 1e3,
+        **terms,
     }
+
+
+def breakdown(references, conversions):
+    # The residue error split at three points of the transfer: x crossing xr, the fine enable
+    # rising and samp opening. The four terms of each conversion add up to read less ideal.
+    vcm = references["vcm"]
+    step = references["vrefp"] - vcm
+    sums = {"cross_mv": 0.0, "overshoot_mv": 0.0, "fall_mv": 0.0, "load_mv": 0.0}
+    count = 0
+    for item in conversions:
+        d = decision(item)
+        if d is None or item["out_cross"] is None:
+            continue
+        target = vcm + 2 * (item["vin"] - vcm) - d * step
+        sums["cross_mv"] += item["out_cross"] - target
+        sums["overshoot_mv"] += item["out_stop"] - item["out_cross"]
+        sums["fall_mv"] += item["out_open"] - item["out_stop"]
+        sums["load_mv"] += item["read1"] - item["out_open"]
+        count += 1
+    if count == 0:
+        raise BenchError("no conversion has the points of the offset breakdown")
+    return {f"term_{key}": value / count * 1e3 for key, value in sums.items()}
 
 
 def wake_figures(conversions, pd_fall_ns):

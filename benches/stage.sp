@@ -3,7 +3,7 @@ hop_ramp stage, 16 inputs at 20 MS/s
 .include ../spice/load_replica.spice
 .include sequencer.inc
 .include stage_bench.inc
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
 .param start=0
 
 * RUN AND INPUT

@@ -6,7 +6,7 @@ hop_ramp start-up from a supply ramp
 * Every node starts at 0 V (uic). The clock and reset wait for the end of the 10 us ramp, so the
 * sequencer's first conversion is at 10021.5 ns, and the last four of eight are judged. The
 * largest step is 1 ns, because 50 ps over the quiet ramp would cost 200,000 steps.
-vsupply vdd 0 pwl(0 0 10u {vdd})
+vsupply supply 0 pwl(0 0 10u {vdd})
 .param start=10u
 .include sequencer.inc
 .include stage_bench.inc

@@ -3,7 +3,7 @@ hop_ramp wake-up from power-down
 .include ../spice/load_replica.spice
 .include sequencer.inc
 .include stage_bench.inc
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
 .param start=0
 
 * RUN AND INPUT

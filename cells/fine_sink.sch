@@ -8,7 +8,7 @@ C {iopin.sym} -400 0 0 0 {name=p100 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p101 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p102 lab=vbn}
 C {ipin.sym} -400 120 0 0 {name=p103 lab=vbnc}
-C {ipin.sym} -400 160 0 0 {name=p104 lab=en}
+C {ipin.sym} -400 160 0 0 {name=p104 lab=enb}
 C {opin.sym} -400 200 0 0 {name=p105 lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 w=15u l=1u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=nd}
@@ -117,20 +117,20 @@ C {lab_pin.sym} 1400 750 0 1 {name=l68 sig_type=std_logic lab=bo}
 C {lab_pin.sym} 1400 810 0 1 {name=l69 sig_type=std_logic lab=vss}
 T {bo rests at vdd, its 30 fF lifts cg most of the way at turn-on} 1490 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=MI0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 750 0 1 {name=l70 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2080 780 0 0 {name=l71 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2120 750 0 1 {name=l70 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2080 780 0 0 {name=l71 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2120 810 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 780 0 1 {name=l73 sig_type=std_logic lab=vss}
-T {en inverter, 1 um for a quick stop at ss_cold} 2190 720 0 0 0.2 0.2 {}
+T {enb inverter drives the TG NMOS, 1 um for a quick stop at ss_cold} 2190 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 780 0 0 {name=MI1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 810 0 1 {name=l74 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2780 780 0 0 {name=l75 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2820 810 0 1 {name=l74 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2780 780 0 0 {name=l75 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2820 750 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 780 0 1 {name=l77 sig_type=std_logic lab=vdd}
-T {en inverter} 2890 720 0 0 0.2 0.2 {}
+T {enb inverter} 2890 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MU0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l78 sig_type=std_logic lab=cg}
 C {lab_pin.sym} -20 1040 0 0 {name=l79 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 1070 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1040 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {pull-down turns the cascode off} 90 980 0 0 0.2 0.2 {}
+T {pull-down on the enable line itself, one gate from det} 90 980 0 0 0.2 0.2 {}

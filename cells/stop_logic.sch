@@ -6,9 +6,9 @@ S {}
 E {}
 T {DETECTION LATCHES} 0 -120 0 0 0.3 0.3 {}
 T {Both latches are set by levels, not edges: the first while det is high during ramp, the second while det is low after the first.} 0 -90 0 0 0.2 0.2 {}
-T {Each ramp stops within three gates of det, because at ss_cold every 100 ps on the coarse stop adds 0.8 ns to the fine phase.} 0 -70 0 0 0.2 0.2 {}
+T {Each ramp stops one gate after det, and the latches only keep it stopped. Every 100 ps on the coarse stop adds about 0.7 ns to the fine phase, and every 100 ps on the fine stop adds about 5 mV of overshoot.} 0 -70 0 0 0.2 0.2 {}
 T {RAMP ENABLES} 900 -120 0 0 0.3 0.3 {}
-T {set2 stops the fine sink at once, and second keeps it off if det chatters} 900 -90 0 0 0.2 0.2 {}
+T {first and second keep the ramps off if det chatters} 900 -90 0 0 0.2 0.2 {}
 T {SAMPLING SWITCH} 1800 -120 0 0 0.3 0.3 {}
 T {Two delay cells hold samp closed for about 1 ns after the fine sink stops, so the load settles before it is sampled.} 1800 -90 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
@@ -18,7 +18,7 @@ C {ipin.sym} -400 -140 0 0 {name=p4 lab=pre}
 C {ipin.sym} -400 -120 0 0 {name=p5 lab=ramp}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=xfer}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=coarse_en}
-C {opin.sym} -400 -60 0 0 {name=p8 lab=fine_en}
+C {opin.sym} -400 -60 0 0 {name=p8 lab=fine_enb}
 C {opin.sym} -400 -40 0 0 {name=p9 lab=samp}
 C {opin.sym} -400 -20 0 0 {name=p10 lab=done}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
@@ -52,16 +52,23 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 100 700 0 0 {name=x8 VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 40 680 0 0 {name=l21 lab=pre}
 C {lab_pin.sym} 40 720 0 0 {name=l22 lab=secondb}
 C {lab_pin.sym} 160 700 0 1 {name=l23 lab=second}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1000 0 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 940 -20 0 0 {name=l24 lab=first}
-C {lab_pin.sym} 940 20 0 0 {name=l25 lab=rampn}
-C {lab_pin.sym} 1060 0 0 1 {name=l26 lab=coarse_en}
-C {sg13g2_stdcells/sg13g2_nor4_1.sym} 1000 200 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 940 140 0 0 {name=l27 lab=rampn}
-C {lab_pin.sym} 940 180 0 0 {name=l28 lab=firstb}
-C {lab_pin.sym} 940 220 0 0 {name=l29 lab=set2}
-C {lab_pin.sym} 940 260 0 0 {name=l30 lab=second}
-C {lab_pin.sym} 1060 200 0 1 {name=l31 lab=fine_en}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1000 0 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 940 -20 0 0 {name=l24 lab=firstb}
+C {lab_pin.sym} 940 20 0 0 {name=l25 lab=ramp}
+C {lab_pin.sym} 1060 0 0 1 {name=l26 lab=stopped}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1000 100 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 940 80 0 0 {name=l45 lab=det}
+C {lab_pin.sym} 940 120 0 0 {name=l46 lab=stopped}
+C {lab_pin.sym} 1060 100 0 1 {name=l47 lab=coarse_en}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1000 200 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 940 160 0 0 {name=l27 lab=firstb}
+C {lab_pin.sym} 940 200 0 0 {name=l28 lab=second}
+C {lab_pin.sym} 940 240 0 0 {name=l29 lab=rampn}
+C {lab_pin.sym} 1060 200 0 1 {name=l30 lab=armed}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1000 300 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 940 280 0 0 {name=l43 lab=det}
+C {lab_pin.sym} 940 320 0 0 {name=l44 lab=armed}
+C {lab_pin.sym} 1060 300 0 1 {name=l31 lab=fine_enb}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 1000 400 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 960 400 0 0 {name=l32 lab=second}
 C {lab_pin.sym} 1040 400 0 1 {name=l33 lab=done}

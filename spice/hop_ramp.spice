@@ -1,4 +1,4 @@
-.subckt hop_ramp vdd vss vin vrefp vcm vrefn phi1 strobe preset ramp pd out samp dp dn done
+.subckt hop_ramp vdd vss vssa vin vrefp vcm vrefn phi1 strobe preset ramp pd out samp dp dn done
 
 * PHASES
 xctrl vdd vss phi1 strobe preset ramp pd dp dn tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb pre
@@ -14,6 +14,14 @@ xtga vdd vss x vcm tga tgab tgate
 * The top plates face x, so the bottom plates' substrate capacitance hangs on driven nodes.
 XCS x bs cap_cmim w=10e-6 l=10e-6 m=1
 XCF x out cap_cmim w=10e-6 l=10e-6 m=1
+
+* REPLICA SUMMING NODE
+* The detector compares x with xr, which TGr samples from vcm on the same gate lines as TGa, so
+* TGa's injection lands on both alike. Cr equals Cs + Cf + Cos in area, and the rest of x's
+* capacitance has its twin on xr: the other gate of the input pair, TGr's junctions and an equal
+* wire. Cr returns to vssa with the detector, away from the logic's ground.
+xtgr vdd vss xr vcm tga tgab tgate
+XCR xr vssa cap_cmim w=14.2e-6 l=14.2e-6 m=1
 
 * REFERENCES
 * The fine ramp's current through Cs flows in the selected reference switch, so the three
@@ -49,10 +57,10 @@ xkn vdd vss vrefn kick xfer xferb tgate
 XMPRE out pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * DETECTOR AND RAMPS
-xdet vdd vss x vcm idet pd_b det detector
-xstop vdd vss det pre ramp_b xfer coarse_en fine_en samp done stop_logic
+xdet vdd vssa x xr idet pd_b det detector
+xstop vdd vss det pre ramp_b xfer coarse_en fine_enb samp done stop_logic
 xcoarse vdd vss vbp vbpc coarse_en out coarse_source
-xfine vdd vss vbn vbnc fine_en out fine_sink
+xfine vdd vss vbn vbnc fine_enb out fine_sink
 
 * SUB-ADC
 xladder vdd vss vrefp vrefn pd_b thp thn ref_ladder
@@ -61,6 +69,7 @@ xcmpn vdd vss strobe_b thn vin dn strongarm
 * WIRE LOADS
 * Estimated at 0.2 fF/um over the routes of a compact floorplan, until the core is extracted.
 cw_x x vss 3f
+cw_xr xr vss 3f
 cw_out out vss 10f
 cw_bs bs vss 4f
 cw_kick kick vss 1f
@@ -70,7 +79,7 @@ cw_vrefp vrefp vss 8f
 cw_vrefn vrefn vss 8f
 cw_det det vss 2f
 cw_coarse coarse_en vss 3f
-cw_fine fine_en vss 3f
+cw_fine fine_enb vss 3f
 cw_samp samp vss 6f
 cw_tga tga vss 4f
 cw_tgab tgab vss 4f

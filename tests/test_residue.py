@@ -31,6 +31,12 @@ def write(path, rows, expected=None, wake_ns=None):
             f"conversion {index} vin {row['vin']:.6f} dp {row['dp']} dn {row['dn']} "
             f"preset_ns {row['preset_ns']:.4f} done_ns {done} read_ns {row['read_ns']:.4f} "
             f"read1 {row['read1']:.9f} read2 {row['read2']:.9f}")
+        if row.get("breakdown", True):
+            points = []
+            for key in ("out_cross", "out_stop", "out_open"):
+                value = row.get(key, row["read1"])
+                points.append(f"{key} none" if value is None else f"{key} {value:.9f}")
+            lines.append(f"breakdown {index} " + " ".join(points))
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -214,3 +220,60 @@ def test_wake_late_excursion_restarts_the_count(tmp_path, capsys):
 def test_wake_without_power_down_edge_fails(tmp_path, capsys):
     path = write(tmp_path / "conversions.txt", wake_rows([0.0] * 12))
     assert residue.main(["residue", "--wake", str(path)]) == 1
+
+
+def breakdown_rows():
+    rows = conversions(lambda vin, d: 2 * (vin - VCM) - d * STEP - 0.015)
+    for row in rows:
+        target = row["read1"] + 0.015
+        row["out_cross"] = target + 0.010
+        row["out_stop"] = target - 0.030
+        row["out_open"] = target - 0.035
+    return rows
+
+
+def test_breakdown_terms_add_up_to_the_residue_error(tmp_path, capsys):
+    status, values = run(tmp_path, breakdown_rows(), capsys)
+    assert status == 0
+    assert values["term_cross_mv"] == pytest.approx(10.0, abs=1e-3)
+    assert values["term_overshoot_mv"] == pytest.approx(-40.0, abs=1e-3)
+    assert values["term_fall_mv"] == pytest.approx(-5.0, abs=1e-3)
+    assert values["term_load_mv"] == pytest.approx(20.0, abs=1e-3)
+    assert values["offset_mv"] == pytest.approx(-15.0, abs=1e-3)
+
+
+def test_breakdown_points_in_the_wrong_order_move_the_terms(tmp_path, capsys):
+    rows = breakdown_rows()
+    for row in rows:
+        row["out_stop"], row["out_open"] = row["out_open"], row["out_stop"]
+    status, values = run(tmp_path, rows, capsys)
+    assert status == 0
+    assert values["term_overshoot_mv"] == pytest.approx(-45.0, abs=1e-3)
+    assert values["term_fall_mv"] == pytest.approx(5.0, abs=1e-3)
+    assert values["term_load_mv"] == pytest.approx(15.0, abs=1e-3)
+
+
+def test_conversion_with_no_detection_is_left_out_of_the_breakdown(tmp_path, capsys):
+    rows = breakdown_rows()
+    rows[3]["done_ns"] = None
+    rows[3]["read_ns"] = rows[3]["preset_ns"] + 26.0
+    rows[3]["out_cross"] = rows[3]["out_stop"] = rows[3]["out_open"] = None
+    rows[3]["read1"] = rows[3]["read2"] = 0.2
+    status, values = run(tmp_path, rows, capsys)
+    assert status == 0
+    assert values["term_load_mv"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_missing_breakdown_line_fails(tmp_path, capsys):
+    rows = conversions()
+    rows[6]["breakdown"] = False
+    status, values = run(tmp_path, rows, capsys)
+    assert status == 1
+    assert values == {}
+
+
+def test_garbled_breakdown_fails(tmp_path, capsys):
+    path = write(tmp_path / "conversions.txt", conversions())
+    path.write_text(path.read_text().replace("out_stop", "out_halt", 1))
+    assert residue.main(["residue", str(path)]) == 1
+    assert capsys.readouterr().out == ""
