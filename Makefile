@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells stage test unit signoff clean
+.PHONY: all cells stage test unit signoff crossings clean
 
 all: cells sequencer-cosim
 
@@ -35,6 +35,18 @@ signoff: all
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: unit signoff
+
+# CROSSINGS
+# Each block's shortest bench and the stage at the crossings of the specification's ranges. Too
+# long for CI, so the figures go into doc/crossings.md by hand.
+CROSSINGS := ss_fastpass,ff_low,ff_slowpass,sf_cold,fs_cold
+CROSSING_BENCHES := tgate detector_delay noise ramps fine_sink bias_loop bias_startup cout stage
+
+crossings: all
+	@mkdir -p build
+	signoff sim crossings/hop_ramp_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -10,8 +10,8 @@
 .csparam vdd_c={vdd}
 .control
 set num_threads=1
-save v(vin) v(phi1_d) v(preset_d) v(pd_d) v(ready_d) v(done) v(samp) v(ld_in) v(ld_top) v(ld_ref) v(dp) v(dn) v(out) i(vsupply)
-save v(xdut.x) v(xdut.xr) v(xdut.det) v(xdut.fine_enb) v(xdut.tga) v(xdut.smp) v(xdut.pre) v(xdut.rp) v(xdut.rc) v(xdut.rn)
+save v(vin) v(vcm) v(phi1_d) v(preset_d) v(pd_d) v(ready_d) v(done) v(samp) v(ld_in) v(ld_top) v(ld_ref) v(dp) v(dn) v(out) i(vsupply)
+save v(xdut.bs) v(xdut.x) v(xdut.xr) v(xdut.det) v(xdut.fine_enb) v(xdut.tga) v(xdut.smp) v(xdut.pre) v(xdut.rp) v(xdut.rc) v(xdut.rn)
 * d_cosim lowercases the path that it is given, so the build is linked into the run folder.
 shell ln -sf "$ROOT/build/rtl/sequencer_cosim.vvp" sequencer_cosim.vvp
 if from_zero_c
@@ -25,6 +25,7 @@ echo "references vcm $&vcm_c vrefp $&vrefp_c vrefn $&vrefn_c" > conversions.txt
 echo "expected $&count_c" >> conversions.txt
 let gap_phi1 = 1
 let gap_transfer = 1
+let settle = 0
 let index = 0
 while index < count_c
   let edge = first_c + index + 1
@@ -65,6 +66,25 @@ while index < count_c
   let dbit_p = dpv gt half
   let dbit_n = dnv gt half
   meas tran vinv find v(vin) at=$&tpre
+
+  * SAMPLE SETTLING
+  * x against vcm, and bs and out against vin, 100 ps before tick 10
+  let tsettle = tpre - 100p
+  meas tran x_held find v(xdut.x) at=$&tsettle
+  meas tran vcm_held find v(vcm) at=$&tsettle
+  meas tran bs_held find v(xdut.bs) at=$&tsettle
+  meas tran out_held find v(out) at=$&tsettle
+  meas tran vin_held find v(vin) at=$&tsettle
+  let error = abs(x_held - vcm_held)
+  if abs(bs_held - vin_held) gt error
+    let error = abs(bs_held - vin_held)
+  end
+  if abs(out_held - vin_held) gt error
+    let error = abs(out_held - vin_held)
+  end
+  if error gt settle
+    let settle = error
+  end
 
   let around = (time gt tpre - 2n) and (time lt tpre + 3n)
   let mask = around and (v(xdut.tga) lt half)
@@ -133,4 +153,6 @@ let gap_phi1_transfer_ps = gap_transfer * 1e12
 echo "power_mw = $&power_mw"
 echo "gap_tga_phi1_ps = $&gap_tga_phi1_ps"
 echo "gap_phi1_transfer_ps = $&gap_phi1_transfer_ps"
+let settle_mv = settle * 1e3
+echo "settle_mv = $&settle_mv"
 .endc

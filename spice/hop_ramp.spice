@@ -10,7 +10,7 @@ xbias vdd vss pd_b idet vbp vbpc vbn vbnc bias_gen
 * SAMPLING
 xsin vdd vss vin bs smp smpb tgate
 xsout vdd vss vin out smp smpb tgate
-xtga vdd vss x vcm tga tgab tgate
+xtga vdd vss x vcm tga tgab tgate_half
 * The top plates face x, so the bottom plates' substrate capacitance hangs on driven nodes.
 XCS x bs cap_cmim w=10e-6 l=10e-6 m=1
 XCF x out cap_cmim w=10e-6 l=10e-6 m=1
@@ -20,7 +20,7 @@ XCF x out cap_cmim w=10e-6 l=10e-6 m=1
 * TGa's injection lands on both alike. Cr equals Cs + Cf + Cos in area, and the rest of x's
 * capacitance has its twin on xr: the other gate of the input pair, TGr's junctions and an equal
 * wire. Cr returns to vssa with the detector, away from the logic's ground.
-xtgr vdd vss xr vcm tga tgab tgate
+xtgr vdd vss xr vcm tga tgab tgate_half
 XCR xr vssa cap_cmim w=14.2e-6 l=14.2e-6 m=1
 
 * REFERENCES

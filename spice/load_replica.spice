@@ -21,7 +21,7 @@ xsamp vdd vss vcm ld_top samp boot_switch
 * The next stage's own xr. When samp opens, out floats, so ld_top holds C1 + C2 in series with
 * the rest of out, plus its own junctions. Cref is sized for that, not copied from the load.
 xref vdd vss vcm ld_ref samp boot_switch
-XCREF ld_ref vss cap_cmim w=11.1e-6 l=11.1e-6 m=1
+XCREF ld_ref vss cap_cmim w=10.4e-6 l=10.4e-6 m=1
 
 * NEXT SUB-ADC
 * Held in reset, as they are while the next stage samples.
