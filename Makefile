@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells stage test unit signoff clean
 
-all: cells sequencer-cosim
+all: cells sequencer-cosim layout
 
 cells: $(NETLISTS)
 
@@ -20,6 +20,7 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@ && ! grep -q "IS MISSING" $@
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # MAIN JOB
 stage: all
@@ -34,7 +35,7 @@ signoff: all
 	@cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: unit signoff
+test: unit rules signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,23 @@
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := coarse_source
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: layout rules layout-plots
+
+layout: $(LAYOUTS)
+
+# A script that stops on an error leaves Magic reading stdin, so it gets /dev/null. Magic
+# exits 0 all the same, so the GDS and the log are checked.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ && ! grep -qi 'error\|problems occurred' $(@D)/$*.log || { tail -20 $(@D)/$*.log; rm -f $@; exit 1; }
+
+rules: $(LAYOUTS)
+	@set -e; for cell in $(DRAWN); do python3 layout/rules.py build/layout/$$cell.gds $$cell; done
+
+layout-plots: $(DRAWN:%=doc/plots/layout_%.png)
+
+doc/plots/layout_%.png: build/layout/%.gds doc/plot_layout.py
+	python3 doc/plot_layout.py $< $@
