@@ -19,9 +19,11 @@ xsamp vdd vss vcm ld_top samp boot_switch
 
 * REPLICA NODE
 * The next stage's own xr. When samp opens, out floats, so ld_top holds C1 + C2 in series with
-* the rest of out, plus its own junctions. Cref is sized for that, not copied from the load.
+* the rest of out, plus its own junctions. Cref is sized for the least spread of the read over
+* corners (188 fF): 162 fF cancels at tt alone and leaves +0.8 and -1.1 mV at ss_cold and ff_hot,
+* 188 fF leaves a steady +1.6 mV, which the offset cancel takes with the rest.
 xref vdd vss vcm ld_ref samp boot_switch
-XCREF ld_ref vss cap_cmim w=10.4e-6 l=10.4e-6 m=1
+XCREF ld_ref vss cap_cmim w=11.2e-6 l=11.2e-6 m=1
 
 * NEXT SUB-ADC
 * Held in reset, as they are while the next stage samples.
