@@ -20,29 +20,38 @@ vcoarse outc out 0
 vfine outf out 0
 xload out 0 cap_cmim w=15.2u l=15.2u m=1
 
-* EN THROUGH MINIMUM INVERTERS
+* COARSE EN THROUGH A MINIMUM INVERTER
 vcoarsein coarsein 0 pwl(0 {vdd} 100.2n {vdd} 100.25n 0 108n 0 108.05n {vdd}
 + 120.2n {vdd} 120.25n 0 122.2n 0 122.25n {vdd})
 xcoarsen encoarse coarsein 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xcoarsep encoarse coarsein vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-vfinein finein 0 pwl(0 0 145n 0 145.05n {vdd} 157n {vdd} 157.05n 0)
-xfinen enbfine finein 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xfinep enbfine finein vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+
+* FINE ENB THROUGH THE STOP LOGIC'S NAND
+* The transistors of sg13g2_nand2_2, with its second input tied high. The first fine run ends
+* below 0.25 V at ff_hot, so the fall after the stop is read on a second, 3 ns run that stops
+* near out = 0.7 V at every corner.
+vfinein finein 0 pwl(0 0 145n 0 145.05n {vdd} 157n {vdd} 157.05n 0
++ 161n 0 161.05n {vdd} 164n {vdd} 164.05n 0)
+xfinep0 enbfine finein vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+xfinep1 enbfine vdd vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+xfinen0 enbfine finein nfine 0 sg13_lv_nmos w=1.44u l=0.13u ng=2 m=1
+xfinen1 nfine vdd 0 0 sg13_lv_nmos w=1.44u l=0.13u ng=2 m=1
 
 * PRESETS
-* out is pulled to ground before each coarse run and to 0.85 V before the fine run.
+* out is pulled to ground before each coarse run and to 0.85 V before each fine run.
 vpreset preset 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 110n 0 110.05n {vdd} 120n {vdd} 120.05n 0
 + 130n 0 130.05n {vdd} 135n {vdd} 135.05n 0)
 xpreset out preset 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 vhigh high 0 0.85
-vhighgate highgate 0 pwl(0 {vdd} 135n {vdd} 135.05n 0 144n 0 144.05n {vdd})
+vhighgate highgate 0 pwl(0 {vdd} 135n {vdd} 135.05n 0 144n 0 144.05n {vdd}
++ 158n {vdd} 158.05n 0 160n 0 160.05n {vdd})
 xhigh out highgate high vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(encoarse) v(enbfine) i(vcoarse) i(vfine) v(vdd)
-tran 2p 165n 0 5p
+tran 2p 170n 0 5p
 let icoarse = i(vcoarse)
 let ifine = -i(vfine)
 meas tran supply find v(vdd) at=50n
@@ -72,11 +81,21 @@ meas tran fine_gone when ifine=$&fine_floor fall=1 from=150n
 let coarse_off_ps = (coarse_gone - coarse_en_fall) * 1e12
 let fine_off_ps = (fine_gone - fine_en_fall) * 1e12
 
+* FALL AFTER THE STOP
+* out's fall from the second fine run's enb crossing to 3 ns later: the charge that passes
+* during the turn-off and the cascode gate's swing through Cgd.
+meas tran fine_stop when v(enbfine)=$&half rise=1 from=163n
+meas tran out_stop find v(out) when v(enbfine)=$&half rise=1 from=163n
+let fine_stop_late = fine_stop + 3e-9
+meas tran out_late find v(out) at=$&fine_stop_late
+let fine_fall_mv = (out_stop - out_late) * 1e3
+
 echo "s1_v_per_ns = $&s1_v_per_ns"
 echo "s2_v_per_ns = $&s2_v_per_ns"
 echo "ratio = $&ratio"
 echo "coarse_off_ps = $&coarse_off_ps"
 echo "fine_off_ps = $&fine_off_ps"
+echo "fine_fall_mv = $&fine_fall_mv"
 echo "i1_ua = $&i1_ua"
 echo "i2_ua = $&i2_ua"
 .endc
