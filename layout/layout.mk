@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := coarse_source
+DRAWN := coarse_source fine_sink
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout rules layout-plots
@@ -8,7 +8,7 @@ layout: $(LAYOUTS)
 
 # A script that stops on an error leaves Magic reading stdin, so it gets /dev/null. Magic
 # exits 0 all the same, so the GDS and the log are checked.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
