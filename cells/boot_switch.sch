@@ -7,8 +7,8 @@ E {}
 T {BOOTSTRAP} 0 -320 0 0 0.3 0.3 {}
 T {The gate rides on a, so the channel charge and capacitance of MS stay the same over the signal range.} 0 -290 0 0 0.2 0.2 {}
 T {The PMOS wells sit on the boosted plate y, which rises to about a + vdd.} 0 -270 0 0 0.2 0.2 {}
-T {MS 2 um: about 500 Ohm, so the load lags the fine ramp by 4 mV and settles well inside the 1 ns before samp opens. The top-plate switch's channel charge is what the next stage's replica node must cancel over corners, and 5 um left 3.7 mV of spread where 2 um leaves 0.3 mV.} 0 260 0 0 0.2 0.2 {}
-T {CB 96 fF against about 15 fF on g: the gate is boosted by about 0.95 vdd} 0 280 0 0 0.2 0.2 {}
+T {MS 5 um: about 200 Ohm, so the load lags the fine ramp by under a millivolt and settles in 0.2 ns, with half the charge injection of 10 um} 0 260 0 0 0.2 0.2 {}
+T {CB 96 fF against about 25 fF on g: the gate is boosted by about 0.95 vdd} 0 280 0 0 0.2 0.2 {}
 T {M5 holds the pull-down's drain below vdd while g sits above it} 0 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
@@ -18,7 +18,7 @@ C {ipin.sym} -300 -120 0 0 {name=p5 lab=en}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -100 100 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -140 100 0 0 {name=l1 lab=en}
 C {lab_pin.sym} -60 100 0 1 {name=l2 lab=enb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=g}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=b}

@@ -15,14 +15,14 @@ XC1 ld_top ld_in cap_cmim w=7.07e-6 l=7.07e-6 m=1
 XC2 ld_top ld_in cap_cmim w=7.07e-6 l=7.07e-6 m=1
 
 * TOP-PLATE SWITCH
-xsamp vdd vss vcm ld_top samp boot_switch
+xsamp vdd vss vcm ld_top samp boot_switch_top
 
 * REPLICA NODE
 * The next stage's own xr. When samp opens, out floats, so ld_top holds C1 + C2 in series with
 * the rest of out, plus its own junctions. Cref is sized for the least spread of the read over
 * corners (188 fF): 162 fF cancels at tt alone and leaves +0.8 and -1.1 mV at ss_cold and ff_hot,
 * 188 fF leaves a steady +1.6 mV, which the offset cancel takes with the rest.
-xref vdd vss vcm ld_ref samp boot_switch
+xref vdd vss vcm ld_ref samp boot_switch_top
 XCREF ld_ref vss cap_cmim w=11.2e-6 l=11.2e-6 m=1
 
 * NEXT SUB-ADC
