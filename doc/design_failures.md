@@ -16,6 +16,14 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **Plain cascode sink held too little output resistance.** The kit's NMOS has an Early voltage of only 1.5 to 3 V at any length, so a plain cascode fine sink gave 0.8 to 3 MOhm. It is now a regulated cascode, three to eight times better but still short of 50 MOhm (5.2 MOhm at tt and 2.1 at ff_hot near 0.25 V, with the sink at 12.5 uA).
 - **Two-stage booster was too slow at turn-on.** A Miller-compensated booster reached 82, 232 and 36 MOhm at tt, ss_cold and ff_hot, but stalled for about 8 ns at turn-on at ss_cold, slew-limited by its tail current into Cc, and rang with a smaller Cc. It was not adopted.
 - **Booster poles made I2 ring.** The booster's first sizes (a 16 um / 1 um pair and a 2 um / 2 um mirror) put internal poles near 70 MHz, and I2 rang for 10 ns. The devices were shrunk.
+- **PMOS-input folded booster had too little gain.** Its NMOS fold sinks carried the pair current and the branch current at 0.15 to 0.25 V of drain voltage, so the output resistance reached only 17 to 27 MOhm at ff_hot. The booster now takes NMOS inputs behind the followers and folds into PMOS sources, so the NMOS output mirror carries only the branch current.
+- **The booster's mirror path cost the phase margin.** Its poles near 100 MHz left 9 to 31 degrees. An RC filter on the output mirror's gate (MRF, CF) keeps that path below the loop's crossing, which gives 75 to 82 degrees.
+- **A cascode gate held at its on level leaked into out while off.** MN1 conducted in reverse from nd into out, 68 nA at out = 0.35 V at ff_hot. The off-state replica now runs at a twentieth of the current, so cg rests 0.1 to 0.15 V lower (2 nA), and CC steps cg back at each edge.
+- **A floating cascode gate started wrong.** Cut off by a switch while off, cg started anywhere from 0.18 V (ss_cold) to 0.9 V (ff_hot), and the first fine ramp stalled for 3 ns. cg is now always driven by the booster.
+- **The sense node caught the turn-off kick.** A kick of nd straight from enb lifted the sense node 0.2 to 0.3 V before its switch opened, and the booster then drove cg 80 mV low for several nanoseconds. The kick is split, a small part from enb and the rest two inverters later. The late part alone took 108 ps to stop the sink at ss_cold.
+- **The booster lagged the ramp.** While out ramps, MN1's Cgd and the finite loop gain move cg by 2 to 9 mV/ns, and nd trailed by about 10 mV, so the ramp ratio was 7.18. MN1 was halved to 5 um and nref raised 16 mV.
+- **The steering leaked at power-down.** MX held nd near vdd while vbn was at ground, so MN0 leaked 180 nA at ff_hot. MX is now fed through MXP, which a weak bias-sensing stage turns off when vbn collapses.
+- **The old fall after the stop was Cgd, not delay.** With the stop logic's NAND2 driving it, the old sink already stopped within 20 to 30 ps of enb. Its 8 mV fall came from the cascode gate's swing through Cgd, which the nd kick now avoids.
 - **Booster drew 75 uA while off.** With the booster tied straight to the cascode gate, one pair device conducted backwards while the gate was held at vss. A TG now isolates the booster while off, and a 30 fF capacitor on its output precharges the gate at turn-on.
 - **Booster followers lost headroom.** Body effect starved the PMOS source followers, so each now sits in its own well.
 - **Ramp ratio came out at 7.8.** The fine sink's reference replica has its drain at vdd, and drain-induced barrier lowering put its target 18 to 24 mV above the bias replica. MR1 was narrowed from 1 um to 0.7 um.
@@ -39,10 +47,28 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **The planned offset cancel was far too large.** With Cos = 8 fF kicked from vrefp to vrefn, the fit's offset was +33 mV at tt, because the next stage's top-plate switch injection and TGa's injection nearly cancel the final overshoot there. Cos is now the smallest MIM (1.14 um square, about 2 fF).
 - **Transfer margin fell to 2.7 ns at ss_cold with wire loads.** The estimated wire loads slowed both ramps by a few percent, and every 100 ps on the coarse stop costs 0.8 ns of fine phase when the ramps differ by eight. The stop logic now reaches each ramp within three gates, the ramp cells' enable inverters are 1 um wide, and the fine sink runs at 12.5 uA (S1/S2 = 6.6), which gives 5.2 ns at ss_cold.
 
+- **The load's tracking switch closed inside TGa's opening.** The next-stage load tracked straight from phi1, so its input switch closed about 100 ps after phi1 fell, while TGa was still opening, and the charge it drew from out went into x's sample. The load now waits two delay cells (about 1 ns), as a next stage driven from this stage's transfer phase would.
+- **The replica node left a part of TGa's injection that followed vin.** With TGa and TGr at 8 um, the residue's gain on vin ran 0.2% above its gain on the reference, which made 1 mV of nonlinearity at tt. The share of TGa's charge that stays on x depends on the junctions and switches behind Cs and Cf, which follow vin, while xr has only Cr behind it. TGa and TGr are now half size (4 um, still twelve time constants at ss_cold), which brings the mismatch to 0.07% and the nonlinearity to 0.49 mV. Slower gate edges on tga made it worse (0.15%), and a quarter-size TGa settles too slowly at ss_cold.
+- **The next stage's top-plate injection moved over corners.** With a 5 um top-plate switch, its replica node left +1.6, 0 and -2.1 mV at ss_cold, tt and ff_hot, because ld_top's junctions follow the corner and Cref does not. A 2 um top-plate switch (boot_switch_top) leaves a steady 1.7 to 1.9 mV, which the offset cancel takes. Cref is sized for the least spread, not for a zero at tt (162 fF gave -0.9 mV at tt but a 1.8 mV spread).
+- **A 2 um input switch on the load made Cout look 2.5% steeper at ss_cold.** Body effect raises a bootstrapped switch's resistance with the level, and the 5 ns triangle of the cout bench saw the load through it. The load's input switch keeps its 5 um, and only the top-plate switches are 2 um.
+- **The fine overshoot was mostly the detector, not the stop path.** With the fine sink stopped one gate after det, out still fell 40 mV after x crossed xr at tt: 0.8 ns of detector delay at the fine slope, against about 0.15 ns of logic.
+
 ## Benches
 
 - **No operating point at ss_cold.** The boost capacitors of the bootstrapped switches and the summing node x have no DC path, and at -40 C the leakage that gmin leans on is too small, so gmin stepping, source stepping and the transient fallback all failed on the stage. Every bench now runs with rshunt = 1 TOhm, which leaks 1 pA.
+- **x - xr at the input TGs' opening is not the replica's leftover.** The first offset breakdown printed it, and it followed vin by up to 60 mV, because TGa's own edge still moves out and bs through the input TGs when they open. The breakdown now splits out at x's crossing of xr, and the leftover is the cross term less the kick.
+- **The first detection was found in the sample phase.** det is undecided while x and xr are both held, so the breakdown took its high level there as the first detection. The first detection is now det's first rise after preset has pulled it low.
 - **Start-up bench ran for tens of minutes.** With the largest step at 50 ps, the 10 us supply ramp cost 200,000 steps. The start-up bench allows 1 ns steps, and its judged conversions are checked only against the function test.
+
+## Layout
+
+- **Shorted dummies doubled a junction.** Magic gives a dummy whose source and drain are one net that net's whole junction area again, so nd gained 14.7 um2 in the coarse source. Its cascode's dummies now sit on diffusions of their own, tied to vdd.
+- **The extracted coarse ramp ran 0.5% slow, not only from wiring.** The extracted netlist sets pre_layout=0, which drops the model's overlap allowance (2.8% faster alone), the devices without wiring run 1.2% fast, and the wiring takes 1.7% back.
+- **The fine sink lost ramp current and phase margin to its wiring.** cg's 8.9 fF of wiring shrinks CC's turn-on step, so the ramp ratio rose about 1% at every corner (6.75 at tt, 6.89 at ff_hot). cg and mg ran side by side for 10 um and en beside okb, which cost 3 degrees, and splitting those runs brought the couplings to 1.6 and 1.7 fF.
+- **Odd finger counts moved a centroid.** With vss between every two devices that share a diffusion, a device with an odd finger count must end an island, so the fine sink's reference MR0 sits 1.2 um from MN0's centroid.
+- **Magic stops on a script error and waits.** It then exits 0 with no GDS or half a cell, so make feeds it /dev/null and checks both the GDS and the log.
+- **Magic writes no cut into a 0.19 um via area.** It only says that problems occurred, so via areas are 0.2 um, and its MIM generator refuses sides under 2 um unless its minimum is lowered to the rule's 1.14 um.
+- **The kit's DRC deck misses two wide lines facing each other.** Its M1.e check flagged a wide line beside a narrow one but not two 0.5 um Metal1 lines 0.2 um apart. layout/rules.py measures that case.
 
 ## Flow
 
