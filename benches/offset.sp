@@ -1,16 +1,21 @@
 detector offset and hysteresis from slow ramps
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/cells/bias_gen.spice
+.include ../build/cells/stop_logic.spice
 .include ../build/cells/detector.spice
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35
 .option method=gear reltol=1e-4
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vddl vddl 0 {vdd}
+vpd pd 0 0
+xbias vddb 0 pd idet vbp vbpc vbn vbnc bias_gen
 vinn inn0 0 {vcm}
 rinn inn0 inn 50
-ib 0 ibias 10u
-vpd pd 0 0
 
 * INPUT
 * inp ramps from vcm - 30 mV to vcm + 30 mV in 2 us and back, through 1 kOhm.
@@ -19,8 +24,10 @@ vramp ramp 0 pwl(0 {vcm-0.03} 100n {vcm-0.03} 2.1u {vcm+0.03} 2.2u {vcm+0.03} 4.
 rinp ramp inp 1k
 
 * DETECTOR AND LOAD
-xdut vdd 0 inp inn ibias pd out detector
-cout out 0 10f
+* stop_logic's det input, with pre low and ramp and xfer high, and 2 fF of wire
+xdut vdd 0 inp inn idet pd out detector
+xstop vddl 0 out 0 vddl vddl coarse fine samp done stop_logic
+cwire out 0 2f
 
 .csparam vcm_value='vcm'
 .csparam half_supply='vdd/2'
