@@ -11,6 +11,14 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **Sleep current at ff_hot.** 0.5 uA flowed through the cross-coupled PMOS, tied to vdd, into the off tail mirrors. A header on the loads and on their sources brought it to 47 nA.
 - **False operating point in the noise bench.** An unbounded trip-point search settled at inp = -34 V and reported 108 mV. The search is limited to vcm +/- 100 mV, and the figure is dropped unless the output settles at mid-supply.
 
+- **The self-biased buffer starved at ss_cold.** Its tail fell to 5 uA at ss_cold against 49 uA at tt, because M18 at 0.13 um has a 0.53 V threshold there while nb sits near 0.5 V. A floor of four tail units (MT4) from the bias mirror fixes it.
+- **The buffer's output crawled from the rail.** o rested at 0.1 to 0.2 V or at 1.18 V and had to travel 0.3 to 0.6 V at about 1 V/ns before the next gate switched. The clamp MCN holds o 0.15 V under the trip point on the fine side. A matching clamp on the high side burned 30 uA for no speed and was dropped.
+- **The loaded NOR tripped late.** With its series PMOS it switched at o = 0.75 V. Three inverters with a low-threshold first stage replace it, and power-down goes through ob.
+- **Short NMOS have high thresholds.** 0.46 V at 0.13 um against 0.33 V at 0.3 um (0.53 and 0.42 V at ss_cold), so the first inverter's NMOS and the buffer pair use longer channels.
+- **More positive feedback slowed the decision stage.** Wider cross-coupled PMOS, or an NMOS cross-coupled pair, latched it and moved e's crossing from 0.17 to 0.47 ns after x's, so M9 and M10 stay weak. A 2 fF capacitor from the second inverter back to o loaded o more than it helped.
+- **A short buffer pair cost offset.** M16 and M17 at 1u/0.13u added about 1.4 mV, for 3.8 mV of sigma. At 1.5u/0.2u, with a 16 um input pair, it is 2.76 mV.
+- **The fine-slope delay stops at 0.51 ns at tt.** The two gain stages take 0.17 to 0.19 ns to bring e through zero and then raise it at only 0.25 V/ns, and the buffer and inverters add about 0.3 ns. More bandwidth at the front needs a smaller M5, which costs offset, or more current than the 300 uA budget leaves (the detector now draws 287 uA at tt).
+
 ## Bias generator and ramps
 
 - **Plain cascode sink held too little output resistance.** The kit's NMOS has an Early voltage of only 1.5 to 3 V at any length, so a plain cascode fine sink gave 0.8 to 3 MOhm. It is now a regulated cascode, three to eight times better but still short of 50 MOhm (5.2 MOhm at tt and 2.1 at ff_hot near 0.25 V, with the sink at 12.5 uA).
@@ -58,6 +66,7 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **No operating point at ss_cold.** The boost capacitors of the bootstrapped switches and the summing node x have no DC path, and at -40 C the leakage that gmin leans on is too small, so gmin stepping, source stepping and the transient fallback all failed on the stage. Every bench now runs with rshunt = 1 TOhm, which leaks 1 pA.
 - **x - xr at the input TGs' opening is not the replica's leftover.** The first offset breakdown printed it, and it followed vin by up to 60 mV, because TGa's own edge still moves out and bs through the input TGs when they open. The breakdown now splits out at x's crossing of xr, and the leftover is the cross term less the kick.
 - **The first detection was found in the sample phase.** det is undecided while x and xr are both held, so the breakdown took its high level there as the first detection. The first detection is now det's first rise after preset has pulled it low.
+- **The noise bench lost its trip point at ff_hot.** The larger input pair's gate leakage through the 1 GOhm loop resistor left inp 30 mV off the loop's voltage, so out missed vdd/2 and the figure was dropped. The loop resistor is now 1 MOhm.
 - **Start-up bench ran for tens of minutes.** With the largest step at 50 ps, the 10 us supply ramp cost 200,000 steps. The start-up bench allows 1 ns steps, and its judged conversions are checked only against the function test.
 
 ## Layout
