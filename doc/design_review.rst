@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 Each finding below was worked by hand from the plan. The fix went into the plan, and the last
 column names the run or test that covers it. Figures in the table come from schematic runs of
 those benches. A second reading of the plan later added cases S1
-and S2. Runs marked "not built yet" come with the part that they test.
+and S2, and a review of the first circuit and of the offset amendment added O1 to O8. Runs marked
+"not built yet" come with the part that they test.
 
 .. list-table::
    :header-rows: 1
@@ -52,10 +53,10 @@ and S2. Runs marked "not built yet" come with the part that they test.
      - The final overshoot (about 38 mV) puts the residue of Vin = 0.35 V below the range.
      - major
      - Cos from x to a kick line that falls from vrefp to vrefn at preset lifts every residue
-       by 0.5 Cos/Cf. It is sized once at tt and not trimmed.
+       by 0.5 Cos/Cf. It is not trimmed. Sized at tt alone it left -23 to +25 mV over the
+       corners (case O1), and it is now sized on the corners and crossings together.
      - stage bench offset_mv, residue_low_v and residue_high_v, rows residue_offset,
-       residue_low and residue_high (pending at ss_cold and ff_hot). Cos came out at
-       the smallest MIM (see the design failures).
+       residue_low and residue_high at every corner
    * - R6
      - The sequencer's 400 MHz clock costs 0.2 to 0.28 mW that d_cosim never draws, and 170 uA
        if it runs in sleep.
@@ -68,9 +69,10 @@ and S2. Runs marked "not built yet" come with the part that they test.
      - The lowest residue less the overshoot and a 3 sigma offset reaches 0.27 V, below the
        fine sink's planned 0.3 V compliance.
      - major
-     - The fine sink holds 50 MOhm down to 0.25 V. The first cut is a regulated cascode that
-       holds 2.1 to 13.6 MOhm, so the row is open.
-     - fine_sink bench rout_min_mohm from 0.25 to 0.85 V, row fine_sink_rout (pending)
+     - The fine sink holds 50 MOhm down to 0.25 V. The first cut, a regulated cascode with a
+       single-stage booster, held 2.1 to 13.6 MOhm. The second, with a folded-cascode booster,
+       holds 100 MOhm or more at every corner.
+     - fine_sink bench rout_min_mohm from 0.25 to 0.85 V, row fine_sink_rout
    * - R8
      - The load's top plate has about 4 fF of its own, so a later move of the load input shifts
        the read residue.
@@ -109,3 +111,65 @@ and S2. Runs marked "not built yet" come with the part that they test.
        two units on vrefp put D = +1 residues 3.5 mV high, which confirmed the case.
      - tgate bench ref_spread_ohm, row reference_switch_match (500 Ohm or less); stage inl_mv
        at every corner
+   * - O1
+     - The fit's offset is four large terms of opposite sign that move apart over the corners:
+       TGa's injection (+9 to +57 mV), the fine overshoot (-47 to -61 mV), the fall of out
+       after the stop (-5 to -8 mV) and the next stage's switch (+24 to +33 mV), which gave
+       -23 to +25 mV at the corners.
+     - major
+     - The detector compares x with a replica node xr (TGr, Cr on vssa), the load reads the
+       residue against its own replica node ld_ref, the fine sink stops one gate after det
+       and its fall after the stop is under 1 mV, the detector's fine-slope delay is 0.51 ns
+       at tt (was 0.80), and Cos (6.1 fF) cancels the middle of the rest.
+     - stage bench term_cross_mv, term_overshoot_mv, term_fall_mv and term_load_mv at every
+       corner; rows residue_offset, residue_low and residue_high; the crossings record
+   * - O2
+     - After the injections go, the overshoot and the fall after the stop still spread over
+       corners and crossings, and a Cos sized on the three corners misses ss with fast
+       passives.
+     - serious
+     - The overshoot was cut first (stop path, fine sink, detector) and Cos was sized on the
+       corners and the five crossings together.
+     - crossings record (doc/crossings.md, make crossings); stage bench at ss_cold
+   * - O3
+     - An offset of 15 mV does not keep the residues inside 0.35 to 0.85 V with the gain error.
+     - serious
+     - The design target for the offset is 8 mV at every corner and crossing. The rows are not
+       changed.
+     - rows residue_low and residue_high at three corners; the crossings record
+   * - O4
+     - Replicas matched within 2%, and an ld_ref capacitor copied from the load, leave up to
+       2.5 mV that a model of ramps, delays and the capacitor ratio can't reproduce.
+     - serious
+     - TGa and TGr are half size, and ld_ref's capacitor is sized for the least spread of the
+       read over corners with a 2 um top-plate switch (boot_switch_top), which leaves a steady
+       1.7 to 1.9 mV. x and xr are matched by equal devices on both, Cr = Cs + Cf + Cos and
+       equal wiring; the detector is drawn with inp and inn routed alike.
+     - stage bench term_cross_mv and term_load_mv at every corner; the block deck of the
+       sampling network and model_agreement come with the model (not built yet)
+   * - O5
+     - With xr held, the load's ramp current in the shared 50 Ohm vcm source moves bs alone
+       when D = 0, a step of 0.2 to 0.6 mV.
+     - moderate
+     - The next stage's top-plate switches return through a vcm route of their own
+       (vcm_load in the benches), as in a pipeline.
+     - stage bench residues by decision region; inl_mv at three corners
+   * - O6
+     - xr follows its capacitor's ground almost fully, so Cr on the logic's vss would take the
+       logic's ground bounce into the residue.
+     - moderate
+     - Cr and the detector return to vssa, a quiet ground of their own. The stage benches give
+       vdd, vss and vssa 1 Ohm each.
+     - stage bench with those returns; inl_mv at three corners
+   * - O7
+     - The fine sink's booster is a feedback amplifier with no stability shown; its first
+       sizes rang for 10 ns.
+     - major
+     - The booster is a single-stage folded cascode with its dominant pole on cg and an RC
+       filter on its output mirror.
+     - fine_sink_loop bench, row fine_sink_booster_margin (60 degrees or more) at every corner
+   * - O8
+     - The noise and offset benches fed the detector an ideal 10 uA and a 10 fF load.
+     - minor
+     - They take idet from bias_gen and load the detector with stop_logic's input.
+     - offset and noise benches at their corners
