@@ -104,6 +104,17 @@ proc dummytie {name gate i side} {
     rect m1 [expr {min($c - 0.13, $g - $h)}] $y1 [expr {max($c + 0.13, $g + $h)}] $y2
 }
 
+# vias from metal1 up to metal2 or metal3 at x y with 0.3 um pads, for heads and tight spots.
+# The metal2 pad reaches below and above y, for its least area.
+proc slimstack {x y {top 2} {below 0.25} {above 0.25}} {
+    via $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - $below}] [expr {$x + 0.15}] [expr {$y + $above}]
+    if {$top >= 3} {
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
 # vias from metal low up to metal high at x y, each metal with a 0.4 um pad
 proc stack {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
@@ -127,4 +138,12 @@ proc mim {name w x y} {
 proc topvia {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+
+# An rppd turned to run along x, its lower left corner at x y. Each end has a 0.43 um contact
+# head, and its metal1 lies 0.045 to 0.335 um in from the end.
+proc res {name w l x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::rppd $name w $w l $l guard 0 bar 0 vias 0 doports 0
+    clockwise 90
 }
