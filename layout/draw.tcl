@@ -141,7 +141,8 @@ proc topvia {x y} {
 }
 
 # An rppd turned to run along x, its lower left corner at x y. Each end has a 0.43 um contact
-# head, and its metal1 lies 0.045 to 0.335 um in from the end.
+# head, whose metal1 is only the 0.16 um over its contacts, centred 0.15 um in from the end, so
+# a via there needs metal1 of its own.
 proc res {name w l x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::rppd $name w $w l $l guard 0 bar 0 vias 0 doports 0
