@@ -120,7 +120,7 @@ and S2, and a review of the first circuit and of the offset amendment added O1 t
      - The detector compares x with a replica node xr (TGr, Cr on vssa), the load reads the
        residue against its own replica node ld_ref, the fine sink stops one gate after det
        and its fall after the stop is under 1 mV, the detector's fine-slope delay is 0.51 ns
-       at tt (was 0.80), and Cos (6.1 fF) cancels the middle of the rest.
+       at tt (was 0.80), and Cos (7.0 fF) cancels the middle of the rest.
      - stage bench term_cross_mv, term_overshoot_mv, term_fall_mv and term_load_mv at every
        corner; rows residue_offset, residue_low and residue_high; the crossings record
    * - O2

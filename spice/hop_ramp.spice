@@ -21,7 +21,7 @@ XCF x out cap_cmim w=10e-6 l=10e-6 m=1
 * capacitance has its twin on xr: the other gate of the input pair, TGr's junctions and an equal
 * wire. Cr returns to vssa with the detector, away from the logic's ground.
 xtgr vdd vss xr vcm tga tgab tgate_half
-XCR xr vssa cap_cmim w=14.29e-6 l=14.29e-6 m=1
+XCR xr vssa cap_cmim w=14.305e-6 l=14.305e-6 m=1
 
 * REFERENCES
 * The fine ramp's current through Cs flows in the selected reference switch, so the three
@@ -47,9 +47,9 @@ xrn3 vdd vss vrefn bs rn rnb tgate
 
 * OFFSET CANCEL
 * The kick line falls from vrefp to vrefn at preset and lifts every residue by 0.5 Cos/Cf, so
-* Cos (6.1 fF, 20 mV) takes out the middle of what is left of the final overshoot, the
+* Cos (7.0 fF, 23 mV) takes out the middle of what is left of the final overshoot, the
 * next stage's replica leftover and TGa's, over corners and crossings.
-XCOS x kick cap_cmim w=2.02e-6 l=2.02e-6 m=1
+XCOS x kick cap_cmim w=2.16e-6 l=2.16e-6 m=1
 xkp vdd vss vrefp kick xferb xfer tgate
 xkn vdd vss vrefn kick xfer xferb tgate
 

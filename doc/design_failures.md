@@ -78,6 +78,12 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **Magic stops on a script error and waits.** It then exits 0 with no GDS or half a cell, so make feeds it /dev/null and checks both the GDS and the log.
 - **Magic writes no cut into a 0.19 um via area.** It only says that problems occurred, so via areas are 0.2 um, and its MIM generator refuses sides under 2 um unless its minimum is lowered to the rule's 1.14 um.
 - **The kit's DRC deck misses two wide lines facing each other.** Its M1.e check flagged a wide line beside a narrow one but not two 0.5 um Metal1 lines 0.2 um apart. layout/rules.py measures that case.
+- **Magic writes rppd without its EXTBlock.** The kit's rules want EXTBlock 0.18 um past a resistor's body and heads (Rppd.d), which Magic's generator leaves out, so layout/extblock.py adds it to the GDS after Magic.
+- **Rppd head metal is only the strip over the contacts.** With vias 0 the head's metal1 is 0.16 um over its contacts, not the whole head, so a via onto a load head needs metal1 of its own.
+- **A free tie end was short of diffusion.** Magic sets the last contact of a free substrate-tie end 0.04 um from its end, so the detector's tie that ends beside the mirror row gets more diffusion there.
+- **A 0.16 um diffusion has no room for a via.** The detector's MCN has strips 0.16 um tall, so its via pad hangs below the diffusion.
+- **Wiring cost the detector about 135 ps, and Cos was sized again.** The extracted detector's delay at the fine slope is 10 to 15% above the schematic's, and a longer delay deepens the fine overshoot. In the stage bench with all three cells extracted and Cos at 6.1 fF, the fit offset was -2.3 mV at ss_cold and -11.1 mV at ss with fast passives, whose lowest residue fell to 0.348 V (`make crossings`). Cos at 7.0 fF brought the eight corners and crossings to -8.1 to +8.2 mV.
+- **The input pair's two sides differ by 0.061 fF.** The cross-quad leaves the two input nets' wiring unequal by 0.061 fF after extraction, which is small against an offset sigma of 2.76 mV from mismatch.
 
 ## Flow
 
