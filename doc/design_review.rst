@@ -71,7 +71,8 @@ and S2, and a review of the first circuit and of the offset amendment added O1 t
      - major
      - The fine sink holds 50 MOhm down to 0.25 V. The first cut, a regulated cascode with a
        single-stage booster, held 2.1 to 13.6 MOhm. The second, with a folded-cascode booster,
-       holds 100 MOhm or more at every corner.
+       holds 273, 790 and 99.96 MOhm at tt, ss_cold and ff_hot (extracted fine sink, in the
+       CI run of the README's table).
      - fine_sink bench rout_min_mohm from 0.25 to 0.85 V, row fine_sink_rout
    * - R8
      - The load's top plate has about 4 fF of its own, so a later move of the load input shifts

@@ -67,7 +67,9 @@ xladder vdd vss vrefp vrefn pd_b thp thn ref_ladder
 xcmpp vdd vss strobe_b vin thp dp strongarm
 xcmpn vdd vss strobe_b thn vin dn strongarm
 * WIRE LOADS
-* Estimated at 0.2 fF/um over the routes of a compact floorplan, until the core is extracted.
+* Estimated at 0.2 fF/um over the routes of a compact floorplan. Each stands for wiring between
+* cells, which the drawn cells' extraction does not hold, so all of them stay until the stage
+* itself is drawn.
 cw_x x vss 3f
 cw_xr xr vss 3f
 cw_out out vss 10f
