@@ -15,9 +15,7 @@ set height 15.88
 source [file join [file dirname [info script]] draw.tcl]
 
 # START
-drc off
-load coarse_source -silent
-set fets [dict create]
+begin coarse_source
 
 # DEVICES
 # The current source sits above its cascode, and nd runs between them in one bar.
@@ -137,6 +135,4 @@ pin en m2 7.80 3.60 8.20 3.86
 pin out m2 [expr {[sx mp1 1] - 0.15}] [lindex $outbus 0] [expr {[sx mp1 7] + 0.15}] [lindex $outbus 1]
 
 # OUTPUT
-select top cell
-gds write coarse_source.gds
-quit -noprompt
+finish coarse_source

@@ -27,9 +27,7 @@ set height 18.80
 source [file join [file dirname [info script]] draw.tcl]
 
 # START
-drc off
-load detector -silent
-set fets [dict create]
+begin detector
 
 # DEVICES
 fet mirror nmos $mirror 0.70 0.70
@@ -437,6 +435,4 @@ pin pd m4 40.00 [expr {$pdy - 0.15}] 41.00 [expr {$pdy + 0.15}]
 pin out m2 {*}$outline
 
 # OUTPUT
-select top cell
-gds write detector.gds
-quit -noprompt
+finish detector

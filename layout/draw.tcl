@@ -1,3 +1,18 @@
+# Opens the cell with DRC off while it is drawn and an empty table of devices.
+proc begin {cell} {
+    global fets
+    drc off
+    load $cell -silent
+    set fets [dict create]
+}
+
+# Writes the cell's GDS into the folder that Magic runs in, and quits.
+proc finish {cell} {
+    select top cell
+    gds write $cell.gds
+    quit -noprompt
+}
+
 proc rect {type x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $type

@@ -34,9 +34,7 @@ set height 29.00
 source [file join [file dirname [info script]] draw.tcl]
 
 # START
-drc off
-load fine_sink -silent
-set fets [dict create]
+begin fine_sink
 
 # VBN ROW
 # Tops line up under one gate bar. MN0's fingers share their islands with the reference
@@ -452,6 +450,4 @@ pin enb m3 19.50 [expr {$enbtrack - 0.125}] 21.00 [expr {$enbtrack + 0.125}]
 pin out m2 [expr {[sx mn1 1] - 0.15}] [lindex $outbus 0] [expr {[sx mn1 5] + 0.15}] [lindex $outbus 1]
 
 # OUTPUT
-select top cell
-gds write fine_sink.gds
-quit -noprompt
+finish fine_sink
