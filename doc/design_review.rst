@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
-Each finding below was worked by hand from the plan. The fix went into the plan, and the last
+Each finding below was worked from the plan. The fix went into the plan, and the last
 column names the run or test that covers it. Figures in the table come from schematic runs of
-those benches. A second reading of the plan later added cases S1
+those benches, unless a row names another run. A second reading of the plan later added cases S1
 and S2, and a review of the first circuit and of the offset amendment added O1 to O8. Runs marked
 "not built yet" come with the part that they test.
 
@@ -144,8 +144,9 @@ and S2, and a review of the first circuit and of the offset amendment added O1 t
      - serious
      - TGa and TGr are half size, and ld_ref's capacitor is sized for the least spread of the
        read over corners with a 2 um top-plate switch (boot_switch_top), which leaves a steady
-       1.7 to 1.9 mV. x and xr are matched by equal devices on both, Cr = Cs + Cf + Cos and
-       equal wiring; the detector is drawn with inp and inn routed alike.
+       1.7 to 1.8 mV (extracted core, CI run of the README's table). x and xr are matched by
+       equal devices on both, Cr = Cs + Cf + Cos and equal wiring; the detector is drawn with
+       inp and inn routed alike.
      - stage bench term_cross_mv and term_load_mv at every corner; the block deck of the
        sampling network and model_agreement come with the model (not built yet)
    * - O5

@@ -20,8 +20,8 @@ xsamp vdd vss vcm ld_top samp boot_switch_top
 * REPLICA NODE
 * The next stage's own xr. When samp opens, out floats, so ld_top holds C1 + C2 in series with
 * the rest of out, plus its own junctions. Cref is sized for the least spread of the read over
-* corners (188 fF): 162 fF cancels at tt alone and leaves +0.8 and -1.1 mV at ss_cold and ff_hot,
-* 188 fF leaves a steady +1.6 mV, which the offset cancel takes with the rest.
+* corners (188 fF), not for a zero at tt. It leaves 1.83, 1.82 and 1.69 mV at tt, ss_cold and
+* ff_hot (term_load_mv, stage bench, extracted core), which the offset cancel takes with the rest.
 xref vdd vss vcm ld_ref samp boot_switch_top
 XCREF ld_ref vss cap_cmim w=11.2e-6 l=11.2e-6 m=1
 

@@ -90,5 +90,5 @@ ff_slowpass.
 The first run of this record, with Cos at 6.1 fF and the same drawn cells, missed one row:
 residue_low was 0.348 V at ss_fastpass, where the fit offset was -11.06 mV; the others ran from
 -5.02 (ff_low) to +5.24 mV (ff_slowpass). Cos went to 7.0 fF (+2.9 mV on every residue), which
-centres the eight offsets, and the run above is the rerun. Before this issue, on the schematic
-with no replica nodes, the offset ran from -40 mV (ss_fastpass) to +26 mV (ff_slowpass).
+centres the eight offsets, and the run above is the rerun. Before the replica nodes, on the
+schematic, the offset ran from -40 mV (ss_fastpass) to +26 mV (ff_slowpass).

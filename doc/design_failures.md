@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, why, and what fixed it. Figures come from schematic runs at tt unless a corner is named.
+Each note gives what failed, why, and what fixed it. Figures come from schematic runs at tt unless a note names a corner or another run.
 
 ## Detector
 
@@ -57,7 +57,7 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 
 - **The load's tracking switch closed inside TGa's opening.** The next-stage load tracked straight from phi1, so its input switch closed about 100 ps after phi1 fell, while TGa was still opening, and the charge it drew from out went into x's sample. The load now waits two delay cells (about 1 ns), as a next stage driven from this stage's transfer phase would.
 - **The replica node left a part of TGa's injection that followed vin.** With TGa and TGr at 8 um, the residue's gain on vin ran 0.2% above its gain on the reference, which made 1 mV of nonlinearity at tt. The share of TGa's charge that stays on x depends on the junctions and switches behind Cs and Cf, which follow vin, while xr has only Cr behind it. TGa and TGr are now half size (4 um, still twelve time constants at ss_cold), which brings the mismatch to 0.07% and the nonlinearity to 0.49 mV. Slower gate edges on tga made it worse (0.15%), and a quarter-size TGa settles too slowly at ss_cold.
-- **The next stage's top-plate injection moved over corners.** With a 5 um top-plate switch, its replica node left +1.6, 0 and -2.1 mV at ss_cold, tt and ff_hot, because ld_top's junctions follow the corner and Cref does not. A 2 um top-plate switch (boot_switch_top) leaves a steady 1.7 to 1.9 mV, which the offset cancel takes. Cref is sized for the least spread, not for a zero at tt (162 fF gave -0.9 mV at tt but a 1.8 mV spread).
+- **The next stage's top-plate injection moved over corners.** With a 5 um top-plate switch, its replica node left +1.6, 0 and -2.1 mV at ss_cold, tt and ff_hot, because ld_top's junctions follow the corner and Cref does not. A 2 um top-plate switch (boot_switch_top) leaves a steady 1.7 to 1.8 mV (stage bench at the three corners, extracted core), which the offset cancel takes. Cref is sized for the least spread, not for a zero at tt (162 fF gave -0.9 mV at tt but a 1.8 mV spread).
 - **A 2 um input switch on the load made Cout look 2.5% steeper at ss_cold.** Body effect raises a bootstrapped switch's resistance with the level, and the 5 ns triangle of the cout bench saw the load through it. The load's input switch keeps its 5 um, and only the top-plate switches are 2 um.
 - **The fine overshoot was mostly the detector, not the stop path.** With the fine sink stopped one gate after det, out still fell 40 mV after x crossed xr at tt: 0.8 ns of detector delay at the fine slope, against about 0.15 ns of logic.
 
@@ -82,9 +82,10 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **Rppd head metal is only the strip over the contacts.** With vias 0 the head's metal1 is 0.16 um over its contacts, not the whole head, so a via onto a load head needs metal1 of its own.
 - **A free tie end was short of diffusion.** Magic sets the last contact of a free substrate-tie end 0.04 um from its end, so the detector's tie that ends beside the mirror row gets more diffusion there.
 - **A 0.16 um diffusion has no room for a via.** The detector's MCN has strips 0.16 um tall, so its via pad hangs below the diffusion.
-- **Wiring cost the detector about 135 ps, and Cos was sized again.** The extracted detector's delay at the fine slope is 10 to 15% above the schematic's, and a longer delay deepens the fine overshoot. In the stage bench with all three cells extracted and Cos at 6.1 fF, the fit offset was -2.3 mV at ss_cold and -11.1 mV at ss with fast passives, whose lowest residue fell to 0.348 V (`make crossings`). Cos at 7.0 fF brought the eight corners and crossings to -8.1 to +8.2 mV.
-- **The input pair's two sides differ by 0.061 fF.** The cross-quad leaves the two input nets' wiring unequal by 0.061 fF after extraction, which is small against an offset sigma of 2.76 mV from mismatch.
+- **Wiring slowed the detector, and Cos was sized again.** The extracted detector's delay at the fine slope is 0.57, 1.03 and 0.41 ns at tt, ss_cold and ff_hot (its own configuration, in the CI run of the README's table) against the schematic's 0.51, 0.94 and 0.36 ns, 10 to 15% more, and a longer delay deepens the fine overshoot. In the stage bench with all three cells extracted and Cos at 6.1 fF, the fit offset was -2.3 mV at ss_cold and -11.1 mV at ss with fast passives, whose lowest residue fell to 0.348 V (`make crossings`). Cos at 7.0 fF brought the eight corners and crossings to -8.1 to +8.2 mV.
+- **The input pair's two sides differ by 0.061 fF.** In the extracted detector, inp carries 3.815 fF of wiring to other nets and inn 3.876 fF, left by the cross-quad's routing. That is 0.02% of x's 300 fF, well inside the 0.5% to which x and xr are matched (extracted netlist of the stage bench at tt).
 
 ## Flow
 
+- **Met rows left on the pending list failed CI.** signoff fails a pending row under which nothing fails, so the submission that met residue_offset, residue_low, residue_high and fine_sink_rout without taking them off `signoff/pending` failed. The list is now rewritten with each change that meets a row.
 - **Netlists without devices.** The environment set PDK to another kit, so xschem found no device symbols and wrote netlists whose devices were only comments. The Makefile now sets the kit itself and fails on a netlist with a missing symbol.
