@@ -18,7 +18,7 @@ The ideal residue is Vres - Vcm = 2 (Vin - Vcm) - D (Vrefp - Vcm), with D in {-1
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 27c0d12 (its `signoff run` of each configuration in `signoff/`; since then only documents and a comment in the stage have changed), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The detector, coarse_source and fine_sink are drawn (below), and every bench that holds one of them simulates it from its extracted netlist (Magic, capacitance only); every other cell is simulated from its schematic. Those benches are marked "extracted core" in the last column; signoff's own wording for each such row is "met on the schematic". The model is not built.
+The figures below come from `.ci/run` on a clean clone of commit 27c0d12 (its `signoff run` of each configuration in `signoff/`), and a second `.ci/run` on a clean clone of a96c6ea, after changes to documents, comments and the layout scripts' shared procedures only, gave every figure the same, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The detector, coarse_source and fine_sink are drawn (below), and every bench that holds one of them simulates it from its extracted netlist (Magic, capacitance only); every other cell is simulated from its schematic. Those benches are marked "extracted core" in the last column; signoff's own wording for each such row is "met on the schematic". The model is not built.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ What is not built yet is listed with its reason in `signoff/pending`: the model 
 
 The crossings of the specification's ranges (slow devices with fast passives, fast devices at 1.08 V, fast devices with slow passives, both skewed processes cold) are recorded in `doc/crossings.md`, from `make crossings`: every row is met there, and the fit offset runs from -8.1 to +8.2 mV over the eight corners.
 
-One whole-stage conversion takes about 30 s of one core with the three drawn cells extracted (the stage bench at tt, 18.5 conversions in 548 s of the CI run, with all eight cores busy). The whole `.ci/run` took 29.0 minutes on 8 cores (204 CPU minutes).
+One whole-stage conversion takes about 30 s of one core with the three drawn cells extracted (the stage bench at tt, 18.5 conversions in 548 s of the CI run, with all eight cores busy). The whole `.ci/run` took 29.0 and 25.6 minutes in those two runs on 8 cores (204 and 181 CPU minutes).
 
 The supply power is that of the transistors alone. The sequencer runs in d_cosim, which draws nothing from vdd, and its power from the flow is not available yet.
 
