@@ -1,6 +1,8 @@
 hop_ramp capacitance of out with the next stage attached
 .include ../spice/hop_ramp.spice
+.include ../spice/sampling_network.spice
 .include ../spice/load_replica.spice
+.include references.inc
 .include stage_bench.inc
 vsupply supply 0 {vdd}
 

@@ -1,7 +1,9 @@
 hop_ramp stage, 16 inputs at 20 MS/s
 .include ../spice/hop_ramp.spice
+.include ../spice/sampling_network.spice
 .include ../spice/load_replica.spice
 .include sequencer.inc
+.include references.inc
 .include stage_bench.inc
 vsupply supply 0 {vdd}
 .param start=0

@@ -1,5 +1,6 @@
 hop_ramp start-up from a supply ramp
 .include ../spice/hop_ramp.spice
+.include ../spice/sampling_network.spice
 .include ../spice/load_replica.spice
 
 * SUPPLY RAMP
@@ -9,6 +10,7 @@ hop_ramp start-up from a supply ramp
 vsupply supply 0 pwl(0 0 10u {vdd})
 .param start=10u
 .include sequencer.inc
+.include references.inc
 .include stage_bench.inc
 
 * RUN AND INPUT

@@ -1,5 +1,6 @@
 tgate on-resistance and the reference switch groups
 .include ../spice/hop_ramp.spice
+.include ../spice/sampling_network.spice
 vsupply vdd 0 {vdd}
 
 * ONE UNIT ACROSS THE RANGE
