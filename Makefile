@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells stage test unit signoff crossings clean
+.PHONY: all cells stage test unit signoff crossings sndr clean
 
 all: cells sequencer-cosim layout
 
@@ -48,6 +48,14 @@ crossings: all
 	signoff sim crossings/hop_ramp_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
+
+# SNDR
+# A 16384-sample sine through the model at tt, with its parameters from the block runs. The
+# figures and the spectrum's file are recorded in doc/sndr.md by hand.
+sndr: all
+	@mkdir -p build
+	signoff sim sndr/hop_ramp_sndr.toml sndr_long --corner tt --samples 0 --out build/sndr \
+	  > build/sndr.log 2>&1; status=$$?; cat build/sndr.log; exit $$status
 
 clean:
 	rm -rf build

@@ -13,14 +13,8 @@ residue = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(residue)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("conversions", help="conversions.txt of a stage run")
-    parser.add_argument("--title", required=True, help="the run that made the data")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "residue_tt.png"))
-    args = parser.parse_args()
-
-    with open(args.conversions) as handle:
+def transfer(path):
+    with open(path) as handle:
         references, conversions, _ = residue.parse(handle.readlines())
     vcm = references["vcm"]
     step = references["vrefp"] - vcm
@@ -29,12 +23,27 @@ def main():
     ideal = [2 * (v - vcm) - residue.decision(item) * step for v, item in zip(vin, conversions)]
     slope, offset = residue.line_fit(ideal, [r - vcm for r in read])
     error = [1e3 * (r - vcm - offset - slope * x) for r, x in zip(read, ideal)]
+    return vin, read, error
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
-    top.plot(vin, read, "o-", markersize=3)
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("runs", nargs="+", help="LABEL=conversions.txt of a stage run, one a corner")
+    parser.add_argument("--title", required=True, help="the run that made the data")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "residue.png"))
+    args = parser.parse_args()
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True)
+    for run in args.runs:
+        label, _, path = run.partition("=")
+        if not path:
+            raise SystemExit(f"expected LABEL=PATH, got {run}")
+        vin, read, error = transfer(path)
+        top.plot(vin, read, "o-", markersize=3, label=label)
+        bottom.plot(vin, error, "o-", markersize=3, label=label)
     top.set_ylabel("residue (V)")
     top.grid(True, alpha=0.3)
-    bottom.plot(vin, error, "o-", markersize=3)
+    top.legend(fontsize=8)
     bottom.set_ylabel("error after fit (mV)")
     bottom.set_xlabel("input (V)")
     bottom.grid(True, alpha=0.3)

@@ -34,7 +34,9 @@ module hop_ramp_model (
   real r2;           // fine sink's output resistance
   real t_on1;        // ramp's edge to the coarse current on
   real t_stop1;      // x crossing xr upwards to the coarse current off
-  real t_on2;        // coarse off to the fine current on
+  real t_on2;        // coarse off to the fine ramp's effective start
+  real settle2;      // fine current's shortfall at its start, as a fraction
+  real tau2;         // its settling time constant
   real t_stop2;      // x crossing xr downwards to the fine enable at the sink
   real tail2;        // out's move after the fine enable, V
   real t_done;       // x crossing downwards to done
@@ -54,7 +56,7 @@ module hop_ramp_model (
     logic [255:0] name;   // Icarus compares a scanned string only as a vector
     real       value;
     int        file, count, index;
-    bit [30:0] found;
+    bit [32:0] found;
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "hop_ramp_model: no +model_params file");
     file = $fopen(path, "r");
@@ -89,6 +91,8 @@ module hop_ramp_model (
         "r2":          begin r2 = value; index = 16; end
         "t_on1":       begin t_on1 = value; index = 17; end
         "t_stop1":     begin t_stop1 = value; index = 18; end
+        "settle2":     begin settle2 = value; index = 31; end
+        "tau2":        begin tau2 = value; index = 32; end
         "t_on2":       begin t_on2 = value; index = 19; end
         "t_stop2":     begin t_stop2 = value; index = 20; end
         "tail2":       begin tail2 = value; index = 21; end
@@ -106,8 +110,8 @@ module hop_ramp_model (
       found[index] = 1'b1;
     end
     $fclose(file);
-    if ($countones(found) != 31)
-      $fatal(1, "hop_ramp_model: %0d of 31 parameters in %s", $countones(found), path);
+    if ($countones(found) != 33)
+      $fatal(1, "hop_ramp_model: %0d of 33 parameters in %s", $countones(found), path);
   endtask
 
   initial begin
@@ -178,6 +182,32 @@ module hop_ramp_model (
     fine_current = i2 + (level - vcm) / r2;
   endfunction
 
+  // FINE RAMP
+  // out's fall a time after the coarse stop, while the fine current settles to its final value
+  function automatic real fine_fall(input real elapsed);
+    real time_on;
+    time_on = elapsed - t_on2;
+    if (time_on <= 0.0)
+      fine_fall = 0.0;
+    else
+      fine_fall = slope2 * (time_on - settle2 * tau2 * (1.0 - $exp(-time_on / tau2)));
+  endfunction
+
+  // The time after the coarse stop at which out has fallen by a given amount, by bisection.
+  function automatic real fine_time(input real fall);
+    real low, high, middle;
+    low  = 0.0;
+    high = t_on2 > 0.0 ? t_on2 : 0.0;
+    while (fine_fall(high) < fall && high < 1.0e-6)
+      high = high * 2.0 + 1.0e-10;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (fine_fall(middle) < fall) low = middle;
+      else                          high = middle;
+    end
+    fine_time = high;
+  endfunction
+
   initial begin
     residue = 0.0;
     samp    = 1'b0;
@@ -216,10 +246,10 @@ module hop_ramp_model (
       out_peak  = out_cross + slope1 * t_stop1;
       if (out_peak > out_max)
         out_peak = out_max;
-      t_fine_on = t_cross1 + t_stop1 + t_on2;
-      t_cross2  = t_fine_on + (out_peak - out_cross) / slope2;
+      t_fine_on = t_cross1 + t_stop1;
+      t_cross2  = t_fine_on + fine_time(out_peak - out_cross);
     end
-    out_stop = out_cross - slope2 * t_stop2 + tail2;
+    out_stop = out_peak - fine_fall(t_cross2 - t_fine_on + t_stop2) + tail2;
 
     if (t_cross2 < 1.0) begin
       delay_done = (t_cross2 + t_done) * 1.0e9;
@@ -256,7 +286,7 @@ module hop_ramp_model (
     else if (out_cross >= out_max || elapsed < t_fine_on)
       out_at = out_peak_at(elapsed);
     else
-      out_at = out_peak - slope2 * (elapsed - t_fine_on);
+      out_at = out_peak - fine_fall(elapsed - t_fine_on);
   endfunction
 
   function automatic real out_peak_at(input real elapsed);

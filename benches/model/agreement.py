@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Model against transistors: the stage bench's 16 inputs through both, no fit between them."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import parameters as blocks  # noqa: E402
+import residue  # noqa: E402
+
+ROOT = blocks.ROOT
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+
+
+# MODEL
+def run_model(folder, parameter_file, inputs, noise=False, seed=1):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "inputs.txt").write_text("".join(f"{value:.6f}\n" for value in inputs))
+    binary = folder / "tb_stage.vvp"
+    compile_log = folder / "compile.log"
+    with open(compile_log, "w") as log:
+        result = subprocess.run(
+            ["iverilog", "-g2012", "-s", "tb_stage", "-o", str(binary),
+             str(ROOT / "benches/model/tb_stage.sv"), str(ROOT / "rtl/hop_ramp_model.sv"),
+             str(ROOT / "rtl/sequencer.sv"),
+             "-l", str(CELLS / "sg13g2_stdcell.v"), "-l", str(CELLS / "sg13g2_udp.v")],
+            stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise blocks.BlockError("model: compilation failed, see " + str(compile_log))
+    record = folder / "record.txt"
+    with open(folder / "model.log", "w") as log:
+        result = subprocess.run(
+            ["vvp", "-n", str(binary), f"+model_params={parameter_file}",
+             f"+inputs={folder / 'inputs.txt'}", f"+record={record}",
+             f"+model_noise={1 if noise else 0}", f"+model_seed={seed}"],
+            stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    text = (folder / "model.log").read_text()
+    if result.returncode != 0 or "FATAL" in text or "ERROR" in text:
+        raise blocks.BlockError("model: the run failed, see " + str(folder / "model.log"))
+    return read_record(record, len(inputs))
+
+
+def read_record(path, expected):
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 12 or words[0] != "conversion":
+            raise blocks.BlockError(f"model: unread line {line!r}")
+        fields = dict(zip(words[0::2], words[1::2]))
+        rows.append({"vin": float(fields["vin"]), "dp": int(fields["dp"]), "dn": int(fields["dn"]),
+                     "residue": float(fields["residue"])})
+    if len(rows) != expected:
+        raise blocks.BlockError(f"model: {len(rows)} of {expected} conversions")
+    return rows
+
+
+# TRANSISTORS
+def stage_deck(corner):
+    lines = []
+    for line in (ROOT / "benches/stage.sp").read_text().splitlines():
+        match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            line = f".include {(ROOT / 'benches' / match.group(1)).resolve()}"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    lines.insert(1, f".include {corner.header}\n.include {corner.netlist}")
+    return "\n".join(lines) + "\n"
+
+
+def run_stage(corner):
+    text = stage_deck(corner)
+    # conversions.inc is read through its own include; its $ROOT is set here as well
+    folder = corner.folder / "stage"
+    folder.mkdir(parents=True, exist_ok=True)
+    include = (ROOT / "benches/conversions.inc").read_text().replace("$ROOT", str(ROOT))
+    (folder / "conversions.inc").write_text(include)
+    text = text.replace(f".include {(ROOT / 'benches/conversions.inc').resolve()}",
+                        f".include {folder / 'conversions.inc'}")
+    blocks.run_deck(corner, "stage", text)
+    lines = (folder / "conversions.txt").read_text().splitlines()
+    _, conversions, _ = residue.parse(lines)
+    return conversions
+
+
+# AGREEMENT
+def agreement(model_rows, stage_rows):
+    worst, worst_input = -1.0, None
+    for model_row, stage_row in zip(model_rows, stage_rows):
+        if (model_row["dp"], model_row["dn"]) != (stage_row["dp"], stage_row["dn"]):
+            raise blocks.BlockError(f"decisions differ at vin {stage_row['vin']:.4f}")
+        difference = abs(model_row["residue"] - stage_row["read1"])
+        if difference > worst:
+            worst, worst_input = difference, stage_row["vin"]
+    if worst_input is None:
+        raise blocks.BlockError("no conversions to compare")
+    return worst, worst_input
+
+
+def main():
+    try:
+        corner = blocks.Corner(os.environ)
+        values, _ = blocks.parameters(corner)
+        values["vn_det"] = blocks.noise_block(corner)
+        values["t_wake"] = blocks.wake_block(corner)
+        offsets = blocks.subadc_block(corner)
+        values["offset_p"], values["offset_n"] = offsets["p"], offsets["n"]
+        parameter_file = corner.folder / "model_parameters.txt"
+        blocks.write(values, parameter_file)
+        stage_rows = run_stage(corner)
+        inputs = [row["vin"] for row in stage_rows]
+        model_rows = run_model(corner.folder / "model", parameter_file, inputs)
+        worst, worst_input = agreement(model_rows, stage_rows)
+    except (blocks.BlockError, residue.BenchError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for model_row, stage_row in zip(model_rows, stage_rows):
+        print(f"vin {stage_row['vin']:.4f} transistors {stage_row['read1']:.5f} "
+              f"model {model_row['residue']:.5f} "
+              f"difference {1e3 * (model_row['residue'] - stage_row['read1']):+.3f} mV")
+    print(f"agreement_mv = {worst * 1e3:.4f}")
+    print(f"agreement_worst_vin = {worst_input:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

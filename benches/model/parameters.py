@@ -1,0 +1,508 @@
+#!/usr/bin/env python3
+"""Parameters of the stage's model from block runs at one corner."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL = Path(__file__).resolve().parent
+PERIOD_NS = 50.0
+FIRST_TICK_NS = 100.0
+
+# Inputs of the network block: two a decision region, away from the thresholds.
+NETWORK_INPUTS = [(0.40, -1), (0.50, -1), (0.56, 0), (0.64, 0), (0.70, 1), (0.80, 1)]
+
+# Caps whose ratio the charge equation uses, as instances in the stage's netlists.
+CAPACITORS = {
+    "XCS": "spice/sampling_network.spice",
+    "XCF": "spice/sampling_network.spice",
+    "XCOS": "spice/sampling_network.spice",
+    "XCR": "spice/sampling_network.spice",
+    "XC1": "spice/load_replica.spice",
+    "XC2": "spice/load_replica.spice",
+}
+
+
+class BlockError(Exception):
+    pass
+
+
+# CORNER
+class Corner:
+    def __init__(self, environment):
+        def need(name):
+            value = environment.get(name)
+            if not value:
+                raise BlockError(f"{name} is not set; run under signoff or set it by hand")
+            return value
+
+        self.header = Path(need("SIGNOFF_HEADER"))
+        self.netlist = Path(need("SIGNOFF_NETLIST"))
+        self.folder = Path(need("SIGNOFF_DIR"))
+        self.name = environment.get("SIGNOFF_CORNER", "corner")
+        self.vdd = float(need("SIGNOFF_VDD"))
+        self.temp = float(need("SIGNOFF_TEMP"))
+        self.vcm = float(need("SIGNOFF_VCM"))
+        self.vrefp = float(need("SIGNOFF_VREFP"))
+        self.vrefn = float(need("SIGNOFF_VREFN"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BlockError(f"missing {path}")
+
+
+# NGSPICE
+def run_deck(corner, name, text):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not init.is_file():
+        raise BlockError(f"missing {init}")
+    shutil.copy(init, folder / ".spiceinit")
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    trouble = [line for line in output.splitlines()
+               if not line.lstrip().lower().startswith("warning") and re.search(r"\berror\b|failed|interrupted|no simulations run|timestep too small",
+                            line, re.IGNORECASE)]
+    if result.returncode != 0 or trouble:
+        raise BlockError(f"{name}: ngspice exit {result.returncode}: " + "; ".join(trouble[:5]))
+    return folder
+
+
+def deck_head(corner, title, parameters=None):
+    lines = [title,
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {ROOT / 'spice/sampling_network.spice'}",
+             f".include {ROOT / 'spice/load_replica.spice'}",
+             f".include {ROOT / 'benches/references.inc'}"]
+    for key, value in (parameters or {}).items():
+        lines.append(f".param {key}={value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def read_fields(path, first):
+    text = path.read_text()
+    if f"{first} done" not in text:
+        raise BlockError(f"{path.name} ends early")
+    return [line.split() for line in text.splitlines() if line.strip()]
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise BlockError(f"not a number: {text}")
+    return value
+
+
+# CAPACITORS
+def capacitor_sizes():
+    sizes = {}
+    for name, source in CAPACITORS.items():
+        text = (ROOT / source).read_text()
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.MULTILINE)
+        if not match:
+            raise BlockError(f"no {name} in {source}")
+        sizes[name] = (match.group(1), match.group(2))
+    return sizes
+
+
+def capacitors_block(corner):
+    lines = ["capacitors of the charge equation", f".include {corner.header}"]
+    names = list(capacitor_sizes().items())
+    for index, (name, (width, length)) in enumerate(names):
+        lines += [f"X{name} top{index} bottom{index} cap_cmim w={width} l={length} m=1",
+                  f"vtop{index} top{index} 0 dc 0 ac 1",
+                  f"vbottom{index} bottom{index} 0 0"]
+    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    for index, (name, _) in enumerate(names):
+        lines.append(f"let c{index} = imag(i(vbottom{index})) / (2 * pi * 1e6)")
+        lines.append(f'echo "{name} $&c{index}" >> capacitors.txt')
+    lines += ['echo "capacitors done" >> capacitors.txt', ".endc", ".end"]
+    folder = run_deck(corner, "capacitors", "\n".join(lines) + "\n")
+    values = {}
+    for words in read_fields(folder / "capacitors.txt", "capacitors"):
+        if words[0] in CAPACITORS:
+            values[words[0]] = abs(number(words[1]))
+    if set(values) != set(CAPACITORS):
+        raise BlockError("capacitors: a value is missing")
+    return values
+
+
+# RAMPS
+def ramps_block(corner):
+    text = deck_head(corner, "ramp cells on the stage's output") + (MODEL / "ramps.sp").read_text()
+    folder = run_deck(corner, "ramps", text)
+    return read_ramps(folder / "ramps.txt")
+
+
+def read_ramps(path):
+    result = {"handovers": [], "stops": []}
+    for words in read_fields(path, "ramps block"):
+        fields = dict(zip(words[1::2], words[2::2]))
+        if words[0] == "out_max":
+            result["out_max"] = number(words[1])
+        elif words[0] == "handover":
+            result["handovers"].append({"coarse_start": number(fields["coarse_start"]),
+                                        "at": number(fields["at"]), "probes": []})
+        elif words[0] == "probe":
+            fields = dict(zip(words[2::2], words[3::2]))
+            result["handovers"][-1]["probes"].append(
+                (number(words[1]), number(fields["out"]), number(fields["x"]),
+                 number(fields["coarse"]), number(fields["fine"])))
+        elif words[0] == "stop":
+            fields = dict(zip(words[2::2], words[3::2]))
+            result["stops"].append({key: number(value) for key, value in fields.items()}
+                                   | {"stop": number(words[1])})
+        elif words[0] != "ramps":
+            raise BlockError(f"ramps: unread line {' '.join(words)}")
+    if "out_max" not in result or len(result["handovers"]) != 2 or len(result["stops"]) != 2:
+        raise BlockError("ramps: a segment is missing")
+    return result
+
+
+def handover_figures(handover):
+    """Rates, delays and the fine current's settling over one coarse-to-fine handover."""
+    start, at, probes = handover["coarse_start"], handover["at"], handover["probes"]
+    coarse = [probe for probe in probes if start + 0.15e-9 <= probe[0] <= at - 0.15e-9]
+    fine = [probe for probe in probes if at + 1.0e-9 <= probe[0] <= at + 5.05e-9]
+    late = [probe for probe in fine if probe[0] >= at + 3.5e-9]
+    if len(coarse) < 3 or len(late) < 5:
+        raise BlockError("ramps: a handover has too few points")
+    coarse_base, coarse_rate = straight_line([(time, level) for time, level, *_ in coarse])
+    peak = coarse_base + coarse_rate * at
+    late_base, late_rate = straight_line([(time, level) for time, level, *_ in late])
+    _, x_gain = straight_line([(level, x) for _, level, x, *_ in fine])
+
+    # fine current net of the coarse source's leak, settling as 1 - settle exp(-t / tau)
+    net = [(probe[0] - at, probe[4] - probe[3]) for probe in fine]
+    best = None
+    for step in range(6, 81):
+        tau = step * 0.05e-9
+        weights = [math.exp(-time / tau) for time, _ in net]
+        final, droop = straight_line([(weight, current) for weight, (_, current) in zip(weights, net)])
+        error = sum((final + droop * weight - current) ** 2 for weight, (_, current) in zip(weights, net))
+        if best is None or error < best[0]:
+            best = (error, tau, final, -droop / final)
+    _, tau2, final_current, settle2 = best
+    late_current = sum(current for time, current in net if time >= 3.5e-9) / len(late)
+    cout = late_current / -late_rate
+    slope2 = final_current / cout
+
+    # delay that puts the settling ramp through the points read
+    def displacement(time):
+        return slope2 * (time - settle2 * tau2 * (1 - math.exp(-time / tau2)))
+    t_on2 = sum((displacement(probe[0] - at) - (peak - probe[1])) / slope2
+                for probe in fine) / len(fine)
+    return {
+        "level": sum(probe[1] for probe in late) / len(late),
+        "slope1": coarse_rate, "slope2": slope2, "cout": cout, "x_gain": x_gain,
+        "t_on1_cell": (probes[0][1] - coarse_base) / coarse_rate - start,
+        "t_on2": t_on2, "settle2": settle2, "tau2": tau2,
+    }
+
+
+def straight_line(points):
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise BlockError("a line through one abscissa")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return mean_y - slope * mean_x, slope
+
+
+def interpolate(points, at):
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 <= at <= x1:
+            return y0 + (y1 - y0) * (at - x0) / (x1 - x0)
+    raise BlockError(f"{at:.3g} outside the points read")
+
+
+# NETWORK
+def pwl(points):
+    return " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
+
+
+def network_phases(corner, inputs, capacitors, slope1, slope2_at, t_on1, t_stop1):
+    vdd = corner.vdd
+    edge = 0.05
+    phi1, preset, ramp, vin, decide_p, decide_n, out = ([(0, 0)], [(0, 0)], [(0, 0)],
+                                                         [(0, corner.vcm)], [(0, vdd)],
+                                                         [(0, vdd)], [(0, corner.vcm)])
+    kick = capacitors["XCOS"] / capacitors["XCF"] * (corner.vrefp - corner.vrefn)
+    reference = {1: corner.vrefp, 0: corner.vcm, -1: corner.vrefn}
+    for index, (level, decision) in enumerate(inputs):
+        start = FIRST_TICK_NS + PERIOD_NS * index
+        phi1 += [(start, 0), (start + edge, vdd), (start + 25, vdd), (start + 25 + edge, 0)]
+        preset += [(start + 25, 0), (start + 25 + edge, vdd), (start + 27.5, vdd),
+                   (start + 27.5 + edge, 0)]
+        ramp += [(start + 27.5, 0), (start + 27.5 + edge, vdd), (start + 50, vdd),
+                 (start + 50 + edge, 0)]
+        previous = vin[-1][1]
+        vin += [(start + 0.5, previous), (start + 0.5 + 0.2, level)]
+        high_p = 0 if decision == 1 else vdd
+        high_n = 0 if decision == -1 else vdd
+        decide_p += [(start + 23.75, decide_p[-1][1]), (start + 23.75 + edge, high_p)]
+        decide_n += [(start + 23.75, decide_n[-1][1]), (start + 23.75 + edge, high_n)]
+
+        # out: vin, then ground once the input switches are open, then the two ramps
+        cross = (corner.vcm + 2 * (level - corner.vcm) - decision * (reference[1] - corner.vcm)
+                 + kick)
+        slope2 = slope2_at(cross)
+        ramp_start = start + 27.5 + t_on1 * 1e9
+        top = ramp_start + cross / slope1 + t_stop1 * 1e9
+        peak = slope1 * (top - ramp_start)
+        bottom = top + (peak - cross + 0.1) / slope2
+        out += [(start + 0.5, out[-1][1]), (start + 0.7, level), (start + 26.5, level),
+                (start + 26.6, 0), (ramp_start, 0), (top, peak), (bottom, cross - 0.1),
+                (start + 50, cross - 0.1)]
+    stop = FIRST_TICK_NS + PERIOD_NS * len(inputs)
+    lines = [f"vphi1 phi1_d 0 pwl({pwl(phi1)})",
+             "vstrobe strobe_d 0 0",
+             f"vpreset preset_d 0 pwl({pwl(preset)})",
+             f"vramp ramp_d 0 pwl({pwl(ramp)})",
+             "vpd pd_d 0 0",
+             f"vin_source vin_s 0 pwl({pwl(vin)})",
+             f"vdecide_p decide_p_n 0 pwl({pwl(decide_p)})",
+             f"vdecide_n decide_n_n 0 pwl({pwl(decide_n)})",
+             f"vout_force out_force 0 pwl({pwl(out)})",
+             f".param conversions={len(inputs)}",
+             f".csparam stop_c={stop * 1e-9:.6g}"]
+    return "\n".join("\n+ ".join(wrap(line)) for line in lines) + "\n"
+
+
+def wrap(line, width=100):
+    parts, current = [], ""
+    for word in line.split(" "):
+        if current and len(current) + len(word) + 1 > width:
+            parts.append(current)
+            current = word
+        else:
+            current = f"{current} {word}" if current else word
+    parts.append(current)
+    return parts
+
+
+def network_block(corner, name, inputs, capacitors, slope1, slope2_at, t_on1, t_stop1):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "phases.inc").write_text(
+        network_phases(corner, inputs, capacitors, slope1, slope2_at, t_on1, t_stop1))
+    text = deck_head(corner, "sampling network, detector and stop path") + (
+        MODEL / "network.sp").read_text()
+    run_deck(corner, name, text)
+    conversions = []
+    for words in read_fields(folder / "network.txt", "network block"):
+        if words[0] == "conversion":
+            fields = dict(zip(words[2::2], words[3::2]))
+            conversions.append({key: number(value) for key, value in fields.items()})
+    if len(conversions) != len(inputs):
+        raise BlockError(f"{name}: a conversion is missing")
+    return conversions
+
+
+# SUB-ADC
+def subadc_block(corner):
+    """Each comparator's threshold: where its decision flips on a 1 mV staircase of vin."""
+    span = corner.vrefp - corner.vrefn
+    ideal = {"p": corner.vrefn + 0.625 * span, "n": corner.vrefn + 0.375 * span}
+    # The first strobe only sets the latches, and each staircase spans +/-40 mV.
+    levels = [ideal["p"] - 0.040]
+    levels += [ideal["p"] + 0.001 * step for step in range(-40, 41)]
+    levels += [ideal["n"] + 0.001 * step for step in range(-40, 41)]
+    vin, strobe = [(0, levels[0])], [(0, 0)]
+    for index, level in enumerate(levels):
+        start = 20 + 5 * index
+        vin += [(start - 3, vin[-1][1]), (start - 2.8, level)]
+        strobe += [(start, 0), (start + 0.05, corner.vdd), (start + 1.25, corner.vdd),
+                   (start + 1.3, 0)]
+    lines = [f"vin_source vin_s 0 pwl({pwl(vin)})", f"vstrobe strobe_d 0 pwl({pwl(strobe)})",
+             f".param steps={len(levels)}", f".csparam stop_c={(25 + 5 * len(levels)) * 1e-9:.6g}"]
+    folder = corner.folder / "subadc"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "steps.inc").write_text("\n".join("\n+ ".join(wrap(line)) for line in lines) + "\n")
+    run_deck(corner, "subadc", deck_head(corner, "sub-ADC thresholds") + (MODEL / "subadc.sp").read_text())
+    decisions = []
+    for words in read_fields(folder / "subadc.txt", "subadc block"):
+        if words[0] == "step":
+            fields = dict(zip(words[2::2], words[3::2]))
+            decisions.append((number(fields["vin"]), number(fields["dp"]) > corner.vdd / 2,
+                              number(fields["dn"]) > corner.vdd / 2))
+    if len(decisions) != len(levels):
+        raise BlockError("subadc: a step is missing")
+    return {"p": flip_level(decisions[1:82], 1) - ideal["p"],
+            "n": flip_level(decisions[82:], 2) - ideal["n"]}
+
+
+def flip_level(steps, column):
+    """Input halfway between the two steps where one comparator's decision changes."""
+    flips = [(below[0] + above[0]) / 2 for below, above in zip(steps, steps[1:])
+             if below[column] != above[column]]
+    if len(flips) != 1:
+        raise BlockError(f"subadc: a comparator flips {len(flips)} times on its staircase")
+    return flips[0]
+
+
+# WAKE
+def wake_block(corner):
+    """Time constant of the bias after pd falls, from vbn reaching 63% of its step."""
+    text = "\n".join([
+        "bias generator waking from power-down",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "vdd vdd 0 {vdd}",
+        "vpd pd 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
+        "xbias vdd 0 pd idet vbp vbpc vbn vbnc bias_gen",
+        "xdet vdd 0 inp inn idet pd out detector",
+        "vinp inp 0 {vcm}",
+        "vinn inn 0 {vcm}",
+        ".control",
+        "set num_threads=1",
+        "tran 20p 300n 0 50p",
+        "meas tran asleep find v(vbn) at=1.9n",
+        "meas tran awake find v(vbn) at=300n",
+        "let mark = asleep + 0.632 * (awake - asleep)",
+        "meas tran reached when v(vbn)=$&mark cross=1",
+        "let t_wake = reached - 2.025e-9",
+        'echo "t_wake $&t_wake" > wake.txt',
+        'echo "wake done" >> wake.txt',
+        ".endc", ".end", ""])
+    folder = run_deck(corner, "wake", text)
+    for words in read_fields(folder / "wake.txt", "wake"):
+        if words[0] == "t_wake":
+            return number(words[1])
+    raise BlockError("wake: no t_wake")
+
+
+# DETECTOR NOISE
+def noise_block(corner):
+    lines = []
+    for line in (ROOT / "benches/noise.sp").read_text().splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith(".lib") or lowered.startswith(".include") or lowered.startswith(".param"):
+            continue
+        lines.append(line)
+    lines.insert(1, f".include {corner.header}\n.include {corner.netlist}")
+    folder = run_deck(corner, "noise", "\n".join(lines) + "\n")
+    match = re.search(r"^input_noise_mv\s*=\s*(\S+)", (folder / "noise.log").read_text(), re.MULTILINE)
+    if not match:
+        raise BlockError("noise: no input_noise_mv")
+    return number(match.group(1)) * 1e-3
+
+
+# PARAMETERS
+def parameters(corner):
+    capacitors = capacitors_block(corner)
+    ramps = ramps_block(corner)
+
+    # ramps: the fine rate at two levels, its current and the capacitance it sees
+    handovers = [handover_figures(handover) for handover in ramps["handovers"]]
+    low, high = sorted(handovers, key=lambda figures: figures["level"])
+    if high["level"] - low["level"] < 0.1:
+        raise BlockError("ramps: the two handovers ended at the same level")
+    slope2_change = (high["slope2"] - low["slope2"]) / (high["level"] - low["level"])
+    slope2_vcm = low["slope2"] + slope2_change * (corner.vcm - low["level"])
+    cout = (low["cout"] + high["cout"]) / 2
+    slope1 = (low["slope1"] + high["slope1"]) / 2
+
+    def slope2_at(level):
+        return (slope2_vcm + slope2_change * (level - corner.vcm)) * 1e-9   # V/ns
+
+    # network, with the coarse stop taken from a first pass at mid-range
+    t_on1_cell = (low["t_on1_cell"] + high["t_on1_cell"]) / 2
+    first = network_block(corner, "network_first", [(corner.vcm, 0)], capacitors, slope1 * 1e-9,
+                          slope2_at, t_on1_cell + 0.2e-9, 0.6e-9)
+    t_stop1 = first[0]["coarse_off"] - first[0]["up_cross"]
+    t_on1 = t_on1_cell + first[0]["coarse_on"] - first[0]["tramp"]
+    network = network_block(corner, "network", NETWORK_INPUTS, capacitors, slope1 * 1e-9,
+                            slope2_at, t_on1, t_stop1)
+
+    # charge equation and the replicas' leftovers
+    cs_cf = capacitors["XCS"] / capacitors["XCF"]
+    cos_cf = capacitors["XCOS"] / capacitors["XCF"]
+    reference = {1: corner.vrefp, 0: corner.vcm, -1: corner.vrefn}
+    leftovers = {-1: [], 0: [], 1: []}
+    for (level, decision), conversion in zip(NETWORK_INPUTS, network):
+        equation = (corner.vcm + (1 + cs_cf) * (level - corner.vcm)
+                    - cs_cf * (reference[decision] - corner.vcm)
+                    + cos_cf * (corner.vrefp - corner.vrefn))
+        leftovers[decision].append(conversion["out_cross"] - equation)
+    x_gain = sum(c["x_gain"] for c in network) / len(network)
+    c_x = capacitors["XCF"] / x_gain
+    c_xr = capacitors["XCR"] + c_x - capacitors["XCS"] - capacitors["XCF"] - capacitors["XCOS"]
+
+    # stop path, the fall after the stop and the next stage's read
+    average = lambda key: sum(c[key] - c["down_cross"] for c in network) / len(network)
+    t_stop2, t_done, t_samp = average("fine_off"), average("done"), average("samp")
+    # The sink's current falls before its enable reaches vdd/2, so the tail is taken from the
+    # fine ramp's line, which the model follows up to that edge.
+    tail2 = sum(stop["out_open"] - stop["line"] for stop in ramps["stops"]) / len(ramps["stops"])
+    load_offset, load_slope = straight_line(
+        [(stop["out_open"] - corner.vcm, stop["read"] - stop["out_open"]) for stop in ramps["stops"]])
+
+    values = {
+        "vcm": corner.vcm, "vrefp": corner.vrefp, "vrefn": corner.vrefn,
+        "temp_k": corner.temp + 273.15,
+        "cs_cf": cs_cf, "cos_cf": cos_cf,
+        "leftover_n": sum(leftovers[-1]) / len(leftovers[-1]),
+        "leftover_z": sum(leftovers[0]) / len(leftovers[0]),
+        "leftover_p": sum(leftovers[1]) / len(leftovers[1]),
+        "x_gain": x_gain, "c_x": c_x, "c_xr": c_xr,
+        "c_load": capacitors["XC1"] + capacitors["XC2"],
+        "cout": cout, "i1": slope1 * cout, "i2": slope2_vcm * cout,
+        "r2": 1 / (slope2_change * cout) if abs(slope2_change * cout) > 1e-12 else 1e12,
+        "t_on1": t_on1, "t_stop1": t_stop1,
+        "t_on2": (low["t_on2"] + high["t_on2"]) / 2, "t_stop2": t_stop2,
+        "settle2": (low["settle2"] + high["settle2"]) / 2, "tau2": (low["tau2"] + high["tau2"]) / 2,
+        "tail2": tail2, "t_done": t_done, "t_samp": t_samp,
+        "load_offset": load_offset, "load_slope": load_slope,
+        "out_max": ramps["out_max"], "vn_det": 0.0, "t_wake": 0.0,
+        "offset_p": 0.0, "offset_n": 0.0,
+    }
+    return values, {"network": network, "handovers": handovers, "capacitors": capacitors,
+                    "leftovers": leftovers}
+
+
+def write(values, path):
+    with open(path, "w") as file:
+        file.write("# Model parameters from block runs (benches/model/parameters.py)\n")
+        for key, value in values.items():
+            file.write(f"{key} {value:.9g}\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args()
+    try:
+        corner = Corner(os.environ)
+        values, detail = parameters(corner)
+        values["vn_det"] = noise_block(corner)
+        values["t_wake"] = wake_block(corner)
+        offsets = subadc_block(corner)
+        values["offset_p"], values["offset_n"] = offsets["p"], offsets["n"]
+    except BlockError as error:
+        print(f"parameters: {error}", file=sys.stderr)
+        return 1
+    write(values, arguments.out)
+    for key, value in values.items():
+        print(f"{key} {value:.6g}")
+    for decision, values_d in detail["leftovers"].items():
+        print(f"leftover for D {decision}: " + " ".join(f"{1e3 * v:.3f}" for v in values_d) + " mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
