@@ -18,10 +18,14 @@ CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13
 
 
 # MODEL
-def run_model(folder, parameter_file, inputs, noise=False, seed=1):
+def run_model(folder, parameter_file, inputs, decisions=None, noise=False, seed=1):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "inputs.txt").write_text("".join(f"{value:.6f}\n" for value in inputs))
+    extra = []
+    if decisions is not None:
+        (folder / "decisions.txt").write_text("".join(f"{p} {n}\n" for p, n in decisions))
+        extra = [f"+decisions={folder / 'decisions.txt'}"]
     binary = folder / "tb_stage.vvp"
     compile_log = folder / "compile.log"
     with open(compile_log, "w") as log:
@@ -38,7 +42,7 @@ def run_model(folder, parameter_file, inputs, noise=False, seed=1):
         result = subprocess.run(
             ["vvp", "-n", str(binary), f"+model_params={parameter_file}",
              f"+inputs={folder / 'inputs.txt'}", f"+record={record}",
-             f"+model_noise={1 if noise else 0}", f"+model_seed={seed}"],
+             f"+model_noise={1 if noise else 0}", f"+model_seed={seed}", *extra],
             stdout=log, stderr=subprocess.STDOUT, cwd=folder)
     text = (folder / "model.log").read_text()
     if result.returncode != 0 or "FATAL" in text or "ERROR" in text:
@@ -50,10 +54,11 @@ def read_record(path, expected):
     rows = []
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) != 12 or words[0] != "conversion":
+        if len(words) != 16 or words[0] != "conversion":
             raise blocks.BlockError(f"model: unread line {line!r}")
         fields = dict(zip(words[0::2], words[1::2]))
         rows.append({"vin": float(fields["vin"]), "dp": int(fields["dp"]), "dn": int(fields["dn"]),
+                     "own_dp": int(fields["own_dp"]), "own_dn": int(fields["own_dn"]),
                      "residue": float(fields["residue"])})
     if len(rows) != expected:
         raise blocks.BlockError(f"model: {len(rows)} of {expected} conversions")
@@ -113,7 +118,8 @@ def main():
         blocks.write(values, parameter_file)
         stage_rows = run_stage(corner)
         inputs = [row["vin"] for row in stage_rows]
-        model_rows = run_model(corner.folder / "model", parameter_file, inputs)
+        decisions = [(row["dp"], row["dn"]) for row in stage_rows]
+        model_rows = run_model(corner.folder / "model", parameter_file, inputs, decisions)
         worst, worst_input = agreement(model_rows, stage_rows)
     except (blocks.BlockError, residue.BenchError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -122,7 +128,9 @@ def main():
         print(f"vin {stage_row['vin']:.4f} transistors {stage_row['read1']:.5f} "
               f"model {model_row['residue']:.5f} "
               f"difference {1e3 * (model_row['residue'] - stage_row['read1']):+.3f} mV")
+    differ = sum((row["own_dp"], row["own_dn"]) != (row["dp"], row["dn"]) for row in model_rows)
     print(f"agreement_mv = {worst * 1e3:.4f}")
+    print(f"model_decisions_differ = {differ}")
     print(f"agreement_worst_vin = {worst_input:.4f}")
     return 0
 
