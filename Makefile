@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells stage test unit signoff crossings sndr clean
+.PHONY: all cells stage test unit signoff crossings sndr plots clean
 
 all: cells sequencer-cosim layout
 
@@ -56,6 +56,25 @@ sndr: all
 	@mkdir -p build
 	signoff sim sndr/hop_ramp_sndr.toml sndr_long --corner tt --samples 0 --out build/sndr \
 	  > build/sndr.log 2>&1; status=$$?; cat build/sndr.log; exit $$status
+
+# DATASHEET PLOTS
+# By hand, with a Python that has matplotlib (PLOT_PYTHON). The waveforms come from decks run at
+# tt. The residue plot reads the stage bench's run folders of a signoff run (SIGNOFF_RUN), and the
+# spectrum the one that make sndr leaves.
+PLOT_PYTHON ?= python3
+SIGNOFF_RUN ?= build/signoff/hop_ramp
+PLOT_TITLE ?= local run
+
+plots: all
+	signoff sim doc/waves/waves.toml conversion_wave wake_wave --corner tt --samples 0 --out build/waves
+	$(PLOT_PYTHON) doc/plot_waves.py conversion build/waves/spec/conversion_wave/tt/conversion.txt \
+	  --title "One conversion at 0.58 V, tt, extracted core ($(PLOT_TITLE))" --out doc/plots/conversion.png
+	$(PLOT_PYTHON) doc/plot_waves.py wake build/waves/spec/wake_wave/tt/wake.txt \
+	  --title "Wake from power-down, tt, extracted core ($(PLOT_TITLE))" --out doc/plots/wake.png
+	$(PLOT_PYTHON) doc/plot_residue.py $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SIGNOFF_RUN)/spec/stage/$(corner)/conversions.txt) \
+	  --title "Stage bench, extracted core ($(PLOT_TITLE))" --out doc/plots/residue.png
+	$(PLOT_PYTHON) doc/plot_sndr.py build/sndr/spec/sndr_long/tt/spectrum_noise.txt \
+	  --title "Model at tt with noise, 16384 samples (make sndr, $(PLOT_TITLE))" --out doc/plots/sndr.png
 
 clean:
 	rm -rf build

@@ -63,8 +63,9 @@ and S2, and a review of the first circuit and of the offset amendment added O1 t
      - major
      - The sequencer gates its clock with the kit's sg13g2_lgcp_1 in sleep. The transistor
        power target is 0.6 mW, and the flow's power is added beside the power row.
-     - wake bench sleep_ua, row sleep_current; stage power_mw (transistors only); flow power_mw
-       (not built yet)
+     - wake bench sleep_ua, row sleep_current; stage power_mw (transistors only); flow bench
+       power_mw. The routed sequencer draws 1.02 mW, four times the plan's 0.25 mW, so the
+       stage draws about 1.57 mW with its transistors (a design failure, recorded)
    * - R7
      - The lowest residue less the overshoot and a 3 sigma offset reaches 0.27 V, below the
        fine sink's planned 0.3 V compliance.
@@ -87,14 +88,17 @@ and S2, and a review of the first circuit and of the offset amendment added O1 t
      - minor
      - stop_logic holds done until the next preset, and the sequencer reads it two ticks into
        the next conversion.
-     - sequencer bench cases at 19.5, 21.5 and 24 ns and with no detection
+     - sequencer bench around the model, cases at 19.5, 21.5 and 24 ns and with no detection
+       (model parameters with a fifth of the plan's ramp currents)
    * - R10
      - kT/C and detector noise add 0.36 mV rms at the input, so a noise-free model overstates
        SNDR.
      - minor
      - The model carries the three noise terms from seeded generators, and the detector's
        noise target is 0.2 mV.
-     - sndr bench with and without noise (not built yet); noise bench input_noise_mv
+     - sndr bench with and without noise; a unit test holds the model's input noise to the
+       value worked from its own parameters (0.285 mV with the plan's); noise bench
+       input_noise_mv
    * - S1
      - With Cs/Cf = 1 + d the interstage gain is off by d/2, but a fit against 2 Vin - D Vref
        lets the D term absorb most of it: at d = 3% and six inputs the figure reads 0.73%.
@@ -147,8 +151,9 @@ and S2, and a review of the first circuit and of the offset amendment added O1 t
        1.7 to 1.8 mV (extracted core, CI run of the README's table). x and xr are matched by
        equal devices on both, Cr = Cs + Cf + Cos and equal wiring; the detector is drawn with
        inp and inn routed alike.
-     - stage bench term_cross_mv and term_load_mv at every corner; the block deck of the
-       sampling network and model_agreement come with the model (not built yet)
+     - stage bench term_cross_mv and term_load_mv at every corner; the model bench's block
+       decks of the sampling network (leftover per decision) and of the next stage's read,
+       and row model_agreement at every corner
    * - O5
      - With xr held, the load's ramp current in the shared 50 Ohm vcm source moves bs alone
        when D = 0, a step of 0.2 to 0.6 mV.

@@ -20,6 +20,8 @@ xpreset out pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xdet vdd vssa x xr idet pd_b det detector
 xstop vdd vss det pre ramp_b xfer coarse_en fine_enb samp done stop_logic
 xload vdd vss out vcm_load phi1_d samp ld_in ld_top ld_ref load_replica
+* The ladder's current drops the references through their source resistance, as in the stage.
+xladder vdd vss vrefp vrefn pd_b thp thn ref_ladder
 
 * RAMP CELLS AS LOADS
 vparked parked 0 {vcm}

@@ -36,32 +36,32 @@ vsense_c out_c out 0
 vsense_f out out_f 0
 
 * ENABLES AND SAMP
-* The coarse source first runs 8 ns from ground to the top. Twice, out is then pulled to 0.25 V
-* and 0.5 V, the coarse source runs at full current for coarse_ns, set from the first run so that
-* out rises by about 0.35 V, and hands over to the fine sink for 5.8 ns, as at a first
-* detection. Two short fine runs follow from 0.85 V and 0.6 V, each stopped after 4 ns with samp
+* The coarse source first runs 8 ns from ground to the top, and the fine sink 8 ns down from
+* there. Twice, out is then pulled to a level, the coarse source runs at full current for
+* coarse_ns and hands over to the fine sink for 5.8 ns, as at a first detection. Two short fine runs follow from 0.85 V and 0.6 V, each stopped after 4 ns with samp
 * opened 1 ns later, for the fall after the stop and the next stage's read.
-.param coarse_ns=1.2
-.param first_end='50n + coarse_ns * 1n' second_end='70n + coarse_ns * 1n'
+.param coarse_ns=1.2 level_first=0.25 level_second=0.5
+.param first_end='60n + coarse_ns * 1n' second_end='80n + coarse_ns * 1n'
 vcoarse_off coarse_off 0 pwl(0 {vdd} 32.75n {vdd} 32.8n 0 40.75n 0 40.8n {vdd}
-+ 50n {vdd} 50.05n 0 {first_end} 0 {first_end + 50p} {vdd}
-+ 70n {vdd} 70.05n 0 {second_end} 0 {second_end + 50p} {vdd})
++ 60n {vdd} 60.05n 0 {first_end} 0 {first_end + 50p} {vdd}
++ 80n {vdd} 80.05n 0 {second_end} 0 {second_end + 50p} {vdd})
 xcoarse_gate coarse_en coarse_off vss vdd vss sg13g2_nor2_2
-vfine_run fine_run 0 pwl(0 0 {first_end} 0 {first_end + 50p} {vdd} {first_end + 5.8n} {vdd}
-+ {first_end + 5.85n} 0 {second_end} 0 {second_end + 50p} {vdd} {second_end + 5.8n} {vdd}
-+ {second_end + 5.85n} 0 88n 0 88.05n {vdd} 92n {vdd} 92.05n 0 104n 0 104.05n {vdd} 108n {vdd}
-+ 108.05n 0)
+vfine_run fine_run 0 pwl(0 0 40.75n 0 40.8n {vdd} 48.8n {vdd} 48.85n 0
++ {first_end} 0 {first_end + 50p} {vdd} {first_end + 5.8n} {vdd} {first_end + 5.85n} 0
++ {second_end} 0 {second_end + 50p} {vdd} {second_end + 5.8n} {vdd} {second_end + 5.85n} 0
++ 98n 0 98.05n {vdd} 102n {vdd} 102.05n 0 114n 0 114.05n {vdd} 118n {vdd} 118.05n 0)
 xfine_gate fine_enb fine_run vdd vdd vss sg13g2_nand2_2
-vsamp_run samp_run 0 pwl(0 0 31n 0 31.05n {vdd} 93n {vdd} 93.05n 0 95n 0 95.05n {vdd}
-+ 109n {vdd} 109.05n 0)
+vsamp_run samp_run 0 pwl(0 0 31n 0 31.05n {vdd} 103n {vdd} 103.05n 0 105n 0 105.05n {vdd}
++ 119n {vdd} 119.05n 0)
 xsamp_gate samp xfer samp_run vdd vss sg13g2_and2_1
 
 * One small transmission gate pulls out to each level, so its drains add about 1 fF to out.
-vlevel level 0 pwl(0 0.25 60.5n 0.25 60.55n 0.5 80.5n 0.5 80.55n 0.85 95n 0.85 95.05n 0.6)
-vpull pull 0 pwl(0 {vdd} 41n {vdd} 41.05n 0 49.9n 0 49.95n {vdd} 61n {vdd} 61.05n 0 69.9n 0
-+ 69.95n {vdd} 81n {vdd} 81.05n 0 87.9n 0 87.95n {vdd} 96n {vdd} 96.05n 0 103.9n 0 103.95n {vdd})
-vpull_n pull_n 0 pwl(0 0 41n 0 41.05n {vdd} 49.9n {vdd} 49.95n 0 61n 0 61.05n {vdd} 69.9n {vdd}
-+ 69.95n 0 81n 0 81.05n {vdd} 87.9n {vdd} 87.95n 0 96n 0 96.05n {vdd} 103.9n {vdd} 103.95n 0)
+vlevel level 0 pwl(0 {level_first} 70.5n {level_first} 70.55n {level_second} 90.5n {level_second}
++ 90.55n 0.85 105.5n 0.85 105.55n 0.6)
+vpull pull 0 pwl(0 {vdd} 49n {vdd} 49.05n 0 59.9n 0 59.95n {vdd} 71n {vdd} 71.05n 0 79.9n 0
++ 79.95n {vdd} 91n {vdd} 91.05n 0 97.9n 0 97.95n {vdd} 106n {vdd} 106.05n 0 113.9n 0 113.95n {vdd})
+vpull_n pull_n 0 pwl(0 0 49n 0 49.05n {vdd} 59.9n {vdd} 59.95n 0 71n 0 71.05n {vdd} 79.9n {vdd}
++ 79.95n 0 91n 0 91.05n {vdd} 97.9n {vdd} 97.95n 0 106n 0 106.05n {vdd} 113.9n {vdd} 113.95n 0)
 xpull out pull level vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xpull_n out pull_n level vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
@@ -83,18 +83,31 @@ cw_idet idet vss 4f
 set num_threads=1
 save v(out) v(x) v(coarse_en) v(fine_enb) v(samp) v(ld_in) v(ld_top) v(ld_ref) i(vsense_c)
 + i(vsense_f)
-* The first 42 ns give the coarse rate, which sets the handovers' coarse_ns.
-tran 10p 42n 0 20p
+* The first 49 ns give both rates roughly. They set coarse_ns for a 0.35 V rise and the two
+* levels that put the handovers' fine ramps about 0.4 V and 0.75 V, 3 ns after each handover.
+tran 10p 49n 0 20p
 meas tran rise_low when v(out)=0.2 rise=1 from=32.75n
 meas tran rise_high when v(out)=0.6 rise=1 from=32.75n
+meas tran fall_start find v(out) at=44n
+meas tran fall_end find v(out) at=48n
 let coarse_time = 0.35 / (0.4 / (rise_high - rise_low)) * 1e9 + 0.3
 if coarse_time gt 4.5
   let coarse_time = 4.5
 end
+let fine_drop = (fall_start - fall_end) / 4 * 3
+let first_value = 0.4 + fine_drop - 0.35
+let second_value = 0.75 + fine_drop - 0.35
+if first_value lt 0.05
+  let first_value = 0.05
+end
 set coarse_value = $&coarse_time
+set first_level = $&first_value
+set second_level = $&second_value
 alterparam coarse_ns = $coarse_value
+alterparam level_first = $first_level
+alterparam level_second = $second_level
 reset
-tran 10p 114n 0 20p
+tran 10p 124n 0 20p
 let half = vdd_c / 2
 let read = v(ld_in) - v(ld_top) + v(ld_ref)
 meas tran out_max find v(out) at=40.75n
@@ -103,7 +116,7 @@ echo "out_max $&out_max" > ramps.txt
 * HANDOVERS
 * out every 200 ps from the coarse source's enable to 5 ns after the fine sink's, and the coarse
 * source's current while it runs
-foreach from 49n 69n
+foreach from 59n 79n
   meas tran coarse_start when v(coarse_en)=$&half rise=1 from=$from
   meas tran handover when v(fine_enb)=$&half fall=1 from=$from
   let early = coarse_start + 0.5n
@@ -122,7 +135,7 @@ end
 
 * STOPS
 * The fine ramp's line before the stop, out when samp opens, and the next stage's read 1 ns later
-foreach stop_from 87n 103n
+foreach stop_from 97n 113n
   meas tran stop_at when v(fine_enb)=$&half rise=1 from=$stop_from
   meas tran open_at when v(samp)=$&half fall=1 from=$stop_from
   let read_at = open_at + 1n

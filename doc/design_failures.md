@@ -45,9 +45,14 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **Missing build gave silent zeros.** Without the compiled sequencer, d_cosim only warns about mismatched port counts and holds its outputs at 0. The smoke target fails on that warning.
 - **Icarus reported false unknowns.** $isunknown on one bit of an array element gave 224 false unknowns, so the reset test compares each bit against 0 and 1.
 
+- **The sequencer draws four times its budget.** The plan allowed about 0.25 mW at 400 MHz. The routed sequencer (149 cells, 28 flip-flops and the clock gate) draws 1.02 mW at the typical library from the bench's activity (flow bench), 70% in its flip-flops and 26% in its clock tree, so the stage with its 0.55 mW of transistors draws about 1.57 mW. The power row counts the transistors and is met. Cutting the clocked flip-flops (the tick counter, the phase registers and the wake count all see every edge while converting) is left for the next revision.
+- **The routed strobe arrives 1.9 ns after the clock.** The d_cosim benches give every sequencer output a 200 ps delay. Timed on the routed sequencer at typical, phi1, preset and ramp arrive 0.65 to 0.82 ns after the clock port, and strobe, launched on the falling edge, 1.9 to 2.0 ns. Every phase then moves together by about 0.5 ns except strobe, which still lands in the sample phase. No transistor bench runs with the routed delays.
+
 ## Sub-ADC
 
 - **StrongARM decided by its latch's state.** With a NAND SR latch on outp and outn, both comparators gave the same decision for +/-2 mV inputs. A latch gate loads its two inputs unequally according to its state, which outweighed the input. Equal inverters now buffer outp and outn ahead of a NOR latch.
+
+- **The thresholds sit 10 to 20 mV low.** The sub-ADC block of the model bench finds both comparators' thresholds 14.5 and 13.5 mV below the ladder's taps at tt, and 10.5 and 7.5 mV at ss_cold. That is inside the 62.5 mV redundancy, but the stage bench's input at 0.649 V is 13.5 mV below the upper tap, so it is decided D = +1 at every corner. At ss_cold the sub-ADC block puts that threshold at 0.652 V, 3 mV above what the stage decides, so the model's own sub-ADC decides D = 0 there. The model bench now gives the model the transistor stage's decisions and prints how many of its own differ (model_decisions_differ).
 
 ## Stage
 
@@ -68,6 +73,14 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **The first detection was found in the sample phase.** det is undecided while x and xr are both held, so the breakdown took its high level there as the first detection. The first detection is now det's first rise after preset has pulled it low.
 - **The noise bench lost its trip point at ff_hot.** The larger input pair's gate leakage through the 1 GOhm loop resistor left inp 30 mV off the loop's voltage, so out missed vdd/2 and the figure was dropped. The loop resistor is now 1 MOhm.
 - **Start-up bench ran for tens of minutes.** With the largest step at 50 ps, the 10 us supply ramp cost 200,000 steps. The start-up bench allows 1 ns steps, and its judged conversions are checked only against the function test.
+
+## Model
+
+- **The ramp block ran before its bias had settled.** With pd falling 30 ns before the coarse run, the coarse rate read 0.14 V/ns at tt, half the stage's 0.28 V/ns. The block now starts with the bias on.
+- **Bench devices on out slowed the fine ramp.** Four 4 um PMOS that pulled out to its levels added about 12 fF of drain, and the fine rate read 3.6% below the stage's. One transmission gate of 0.5 um devices now does it.
+- **The load fell off out while samp was open.** A handover run placed after the stop runs had samp open, so the next stage's capacitors floated and the fine rate read 81 mV/ns. The handovers now run with samp closed.
+- **The fine current had not settled at the crossing.** After a coarse stop at full current the fine sink's current rises by 3 to 7% over 2 to 3 ns at tt and ff_hot, and falls from above at ss_cold. A fine rate taken long after its start overstated the overshoot. The model now carries the settling (settle2, tau2) fitted on two handovers.
+- **The fine sink stops before its enable reaches vdd/2.** Taking the overshoot as the fine rate times the delay to fine_enb at vdd/2 overstated it by 2.2 mV at tt, and the first comparison missed by 2.2 to 2.8 mV. The fall after the stop is now taken from the fine ramp's line, and the model at tt agreed within 0.58 mV.
 
 ## Layout
 
