@@ -52,13 +52,16 @@ done
 # power window alone.
 sed 's/^module sequencer (/module sequencer_routed (/' "$results/6_final.v" > "$work/sequencer_routed.v"
 if ! iverilog -g2012 -s tb_sequencer -s power_dump -o "$work/tb_routed.vvp" \
-    "$root/tests/sequencer/tb_sequencer.sv" "$root/flow/routed_bench.sv" "$work/sequencer_routed.v" \
+    "$root/tests/sequencer/tb_sequencer.sv" "$root/rtl/hop_ramp_model.sv" "$root/flow/routed_bench.sv" \
+    "$work/sequencer_routed.v" \
     -l "$cells/verilog/sg13g2_stdcell.v" -l "$cells/verilog/sg13g2_udp.v" > "$work/tb_routed.compile.log" 2>&1; then
   grep -v "sorry: ifnone" "$work/tb_routed.compile.log" >&2 || true
   fail "the routed bench did not compile"
 fi
-vvp -n "$work/tb_routed.vvp" > "$work/tb_routed.log" 2>&1 || fail "the routed bench failed, see $work/tb_routed.log"
-vvp -n "$work/tb_routed.vvp" +vcd="$work/power_window.vcd" > "$work/power_window.log" 2>&1 \
+bench_arguments="+model_params=$root/tests/cases/model/plan.txt +model_noise=0 +inputs=$root/tests/cases/sequencer/range.txt"
+vvp -n "$work/tb_routed.vvp" $bench_arguments > "$work/tb_routed.log" 2>&1 \
+  || fail "the routed bench failed, see $work/tb_routed.log"
+vvp -n "$work/tb_routed.vvp" $bench_arguments +vcd="$work/power_window.vcd" > "$work/power_window.log" 2>&1 \
   || fail "the power window run failed, see $work/power_window.log"
 routed_failures=$(figure 's/^tb_sequencer failures: \([0-9][0-9]*\)$/\1/p' "$work/tb_routed.log")
 window_ns=$(figure 's/^power window: \([0-9.]*\) ns$/\1/p' "$work/power_window.log")

@@ -101,4 +101,5 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 ## Flow
 
 - **Met rows left on the pending list failed CI.** signoff fails a pending row under which nothing fails, so the submission that met residue_offset, residue_low, residue_high and fine_sink_rout without taking them off `signoff/pending` failed. The list is now rewritten with each change that meets a row.
+- **The flow's routed bench lost the model.** The flow script was written while the sequencer bench still had its stand-in for done, and runs that bench on the routed netlist. Once the bench ran around the model, the script compiled it without the model and its input files, and the first CI run with the flow failed its three rows. The script now compiles the model and gives the bench the same parameters and inputs as its range run.
 - **Netlists without devices.** The environment set PDK to another kit, so xschem found no device symbols and wrote netlists whose devices were only comments. The Makefile now sets the kit itself and fails on a netlist with a missing symbol.
