@@ -31,14 +31,14 @@ module hop_ramp_model (
   real cout;         // capacitance on out during the transfer
   real i1;           // coarse current into out
   real i2;           // fine current out of out, at vcm
-  real r2;           // fine sink's output resistance
+  real r2;           // fine sink's output resistance, with Cout's change folded in
   real t_on1;        // ramp's edge to the coarse current on
   real t_stop1;      // x crossing xr upwards to the coarse current off
   real t_on2;        // coarse off to the fine ramp's effective start
   real settle2;      // fine current's shortfall at its start, as a fraction
   real tau2;         // its settling time constant
   real t_stop2;      // x crossing xr downwards to the fine enable at the sink
-  real tail2;        // out's move after the fine enable, V
+  real tail2;        // out at samp's opening less the fine ramp's line at its enable, V
   real t_done;       // x crossing downwards to done
   real t_samp;       // x crossing downwards to samp open
   real load_offset;  // read less out, at vcm
@@ -171,7 +171,7 @@ module hop_ramp_model (
   int   conversion = 0;
   real  out_cross, out_peak, out_stop;
   real  slope1, slope2, bias;
-  real  t_cross1, t_cross2, t_fine_on, t_read;
+  real  t_cross1, t_cross2, t_fine_on;
   real  read_noise;
 
   function automatic real reference(input int d);

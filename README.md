@@ -18,7 +18,7 @@ The ideal residue is Vres - Vcm = 2 (Vin - Vcm) - D (Vrefp - Vcm), with D in {-1
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 27c0d12 (its `signoff run` of each configuration in `signoff/`), and a second `.ci/run` on a clean clone of a96c6ea, after changes to documents, comments and the layout scripts' shared procedures only, gave every figure the same, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The detector, coarse_source and fine_sink are drawn (below), and every bench that holds one of them simulates it from its extracted netlist (Magic, capacitance only); every other cell is simulated from its schematic. Those benches are marked "extracted core" in the last column; signoff's own wording for each such row is "met on the schematic". The model is not built.
+The figures below come from `.ci/run` on a clean clone of commit a6242a6 (its `signoff run` of each configuration in `signoff/`), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The detector, coarse_source and fine_sink are drawn (below), and every bench that holds one of them simulates it from its extracted netlist (Magic, capacitance only); every other cell is simulated from its schematic. Those benches are marked "extracted core" in the last column; signoff's own wording for each such row is "met on the schematic". Every configuration ended in SIGNOFF PASS, and `.ci/run` exited 0 (its lock check was N/A, as the clone had no lock beside it). The full datasheet, with its curves, is `doc/datasheet.md`.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
@@ -33,10 +33,16 @@ The figures below come from `.ci/run` on a clean clone of commit 27c0d12 (its `s
 | wake-up | 200 ns | 89 | 143 | 86 | wake | extracted core |
 | start-up, bad conversions among the last 4 of 8 | 0 | 0 | 0 | 0 | startup | extracted core |
 | bias loop gain | 0.8 | 0.53 | 0.54 | 0.53 | bias_loop | schematic |
-| model agreement | 0.8 mV | not built | | | model | |
-| SNDR on the model (stretch) | 47 dB | not built | | | sndr | |
-| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer | RTL |
-| sequencer slack and routing | | not built | | | flow | |
+| model against transistors, largest residue difference | 0.8 mV | 0.43 | 0.20 | 0.79 | model | model and extracted core |
+| SNDR on the model, 4096 samples (stretch) | 47 dB | 47.24 | | | sndr | model |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer | RTL with the model |
+| sequencer setup slack, slow and fast corners, 5% derate | 0 ns or more | 0.31 | | | flow | routed sequencer |
+| sequencer hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.12 | | | flow | routed sequencer |
+| violations after detailed routing | 0 | 0 | | | flow | routed sequencer |
+
+The power row counts the transistors. The routed sequencer draws 1.03 mW at 400 MHz (typical library, ten conversions of the bench's activity, flow bench), so the stage with its sequencer draws about 1.57 mW at tt. That is four times the plan's budget for the sequencer (`doc/design_failures.md`).
+
+The model bench gives the model the transistor stage's sub-ADC decisions. Its own sub-ADC decided otherwise once at ss_cold (0.649 V, 3 mV from its threshold) and once at ff_hot (0.518 V), inside the redundancy. The agreement at ff_hot is 0.794 mV against 0.8 mV.
 
 Rows of our own, from the design review:
 
@@ -64,15 +70,13 @@ The drawn cells, each with a configuration of kind analog in `signoff/` (DRC cle
 | coarse_source | 192 um2 | coarse current into out at 0.6 V | 48 to 140 uA | 83.2 | 49.7 | 131.3 |
 | fine_sink | 757 um2 | fine current from out at 0.6 V | 7.5 to 22 uA | 12.9 | 7.7 | 20.4 |
 
-What is not built yet is listed with its reason in `signoff/pending`: the model and its agreement row, SNDR, the sequencer's flow and its three rows, and two of the four faults. Two faults are planted: a transmission gate whose PMOS takes en in place of enb (caught by the row sample_switch_resistance) and coarse_source's out vias moved onto nd (caught by LVS).
+Every row and part of the specification is built, and `signoff/pending` is empty. Four faults are planted, each a patch that signoff applies to a copy: a transmission gate whose PMOS takes en in place of enb (caught by sample_switch_resistance), coarse_source's out vias moved onto nd (caught by LVS), Cs typed with half its length, which moves the model's capacitor ratio (caught by function_tt), and a third done synchroniser stage in the sequencer with the late read left where it was (caught by the sequencer bench).
 
-![Residue and its error after the best fit, stage bench at tt, extracted core](doc/plots/residue_tt.png)
+![Residue and its error after the best fit at three corners, stage bench, extracted core](doc/plots/residue.png)
 
-The crossings of the specification's ranges (slow devices with fast passives, fast devices at 1.08 V, fast devices with slow passives, both skewed processes cold) are recorded in `doc/crossings.md`, from `make crossings`: every row is met there, and the fit offset runs from -8.1 to +8.2 mV over the eight corners.
+The crossings of the specification's ranges (slow devices with fast passives, fast devices at 1.08 V, fast devices with slow passives, both skewed processes cold) are recorded in `doc/crossings.md`, from `make crossings`: every row is met there, and the fit offset runs from -8.1 to +8.2 mV over the eight corners. The model bench was not run at the crossings.
 
-One whole-stage conversion takes about 30 s of one core with the three drawn cells extracted (the stage bench at tt, 18.5 conversions in 548 s of the CI run, with all eight cores busy). The whole `.ci/run` took 29.0 and 25.6 minutes in those two runs on 8 cores (204 and 181 CPU minutes).
-
-The supply power is that of the transistors alone. The sequencer runs in d_cosim, which draws nothing from vdd, and its power from the flow is not available yet.
+One whole-stage conversion takes about 30 s of one core with the three drawn cells extracted. The whole `.ci/run` took 36.0 minutes on 8 cores, over the 30-minute aim: the model bench adds about 12 minutes of one core at each corner, and the Cs fault reruns the stage bench at tt (6 minutes). The model bench takes about 12 minutes at each corner (its block decks about 5, the transistor stage the rest), and the sndr bench about 5 minutes at tt.
 
 ## Drawn cells
 
@@ -81,6 +85,24 @@ The supply power is that of the transistors alone. The sequencer runs in d_cosim
 ![fine_sink](doc/plots/layout_fine_sink.png)
 
 Each is drawn by a short Magic Tcl script in `layout/` (with the shared procedures in `layout/draw.tcl`), built by `make layout` into build/layout. The detector's input pair is a common-centroid cross-quad with dummies, its loads mirrored about it, and its bias mirror in one row; each ramp cell's current device and cascode sit about their replica. `layout/rules.py` measures the latch-up tie distance (LU.b) and the wide-metal spacing on each GDS (`make rules`), and `layout/extblock.py` adds the EXTBlock over each rppd that Magic leaves out.
+
+## Model
+
+`rtl/hop_ramp_model.sv` is a real-number SystemVerilog model of the stage, one module that follows the transfer step by step: the bottom-plate sample with the kT/C of x and xr, the two comparators' thresholds with their offsets, the preset, the coarse ramp and its overshoot past the first detection, the fine ramp with its current settling after the handover, the second detection's delay to the fine sink's stop, the fall of out after it, the charge equation through Cs, Cf and the kick through Cos with the replicas' leftovers, and the next stage's read with its kT/C. Its 33 parameters come from block decks that the model and sndr benches run at the same corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (`benches/model/parameters.py`):
+
+| block deck | parameters |
+|---|---|
+| capacitors, from the stage's netlists | Cs/Cf, Cos/Cf, Cr, the next stage's capacitors |
+| ramp cells on the stage's output (`benches/model/ramps.sp`) | coarse and fine currents, the capacitance of out, the fine current's settling and its change with out, the fall after the stop, the next stage's read |
+| sampling network, detector and stop path (`benches/model/network.sp`) | the crossing level against vin and D (the replicas' leftovers), x's share of out, the detector and stop-path delays at the coarse and fine slopes, done and samp |
+| sub-ADC (`benches/model/subadc.sp`) | each comparator's threshold |
+| bias wake, detector noise (`benches/noise.sp`) | the bias time constant, the detector's input noise |
+
+The model bench then runs the stage bench's deck at its 16 inputs and the model at the same inputs, with the transistor stage's decisions given to the model, and prints the largest residue difference with no fit (agreement_mv) and how many of the model's own decisions differ. The sequencer bench runs the RTL around the model with parameters from the plan's budgets (`tests/cases/model/plan.txt`), and the sndr bench passes a -1 dBFS sine of 4096 samples through it with an ideal 7-bit back end (`doc/sndr.md`).
+
+## Sequencer layout
+
+`flow/run.sh` takes the sequencer through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 to a routed block. The flow repairs it at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate on a 2.5 ns clock, and each corner is then timed on its own from the flow's extracted parasitics. The Icarus bench tb_sequencer runs on the routed netlist, once in full as a check and once to dump ten back-to-back conversions (500 ns), from which OpenSTA reads the power at the typical library. The flow bench runs the script, which writes only to its run folder (build/flow by hand), in about 65 s on 4 cores. The routed block has 149 cells (2,506 um2, with 28 flip-flops and the clock gate) in a 150 by 150 um die, whose size the stock power ring sets. The flow's own `make lvs` fails as installed, so the script does not call it, and no KLayout DRC or LVS of the sequencer's GDS is run.
 
 ## Use
 
@@ -94,9 +116,9 @@ The tests (unit tests of the residue arithmetic and of the rule script, the rule
 
 `signoff` is a tool that the project needs: it runs every bench at the corners of the locked limits and judges each figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which also names every part of the specification that is not built yet.
 
-Outside CI, `make crossings` runs the block benches and the stage at the five crossings (about 16 minutes on 8 cores).
+Outside CI, `make crossings` runs the block benches and the stage at the five crossings (about 16 minutes on 8 cores), `make sndr` passes a sine of 16384 samples through the model at tt (about 5 minutes, recorded in `doc/sndr.md`), and `make plots` draws the datasheet's plots (with a Python that has matplotlib, given as PLOT_PYTHON).
 
-The machine needs signoff, xschem, ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` installs the rest (make from apt, pytest and klayout from PyPI).
+The machine needs signoff, xschem, ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` installs the rest (make from apt, pytest, klayout and numpy from PyPI).
 
 ## Layout of the repository
 
@@ -105,13 +127,16 @@ The machine needs signoff, xschem, ngspice 45 with XSPICE d_cosim, Icarus Verilo
 | cells | leaf cells, xschem schematics, netlisted by make into build/cells |
 | spice | the stage (hop_ramp) and the next-stage load (load_replica), SPICE above the leaf cells |
 | layout | Magic Tcl scripts of the drawn cells, the EXTBlock step and the LU.b and wide-metal rule script |
-| rtl | the sequencer in SystemVerilog and its d_cosim wrapper |
+| rtl | the sequencer in SystemVerilog, its d_cosim wrapper, and the stage's real-number model |
 | benches | ngspice decks, one a bench, and residue.py, the residue arithmetic |
-| tests | unit tests of residue.py and of the rule script (with their cases), the planted faults, and the sequencer's Icarus benches |
+| benches/model | the model's block decks and parameter script, the model and sndr benches |
+| flow | the sequencer's OpenROAD flow script and its settings |
+| sndr | the configuration of the long SNDR run, outside CI |
+| tests | unit tests of residue.py, the rule script, the SNDR arithmetic and the model's parameter fits (with their cases), the planted faults, and the sequencer's Icarus benches |
 | sizing | the gm/Id sweep of sg13_lv devices |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossings, outside CI |
-| doc | design review, design failures, crossings, plots |
+| doc | datasheet, design review, design failures, crossings, SNDR, plots and their scripts, the datasheet's wave decks |
 
 ## Notes on the design
 
@@ -125,5 +150,5 @@ The machine needs signoff, xschem, ngspice 45 with XSPICE d_cosim, Icarus Verilo
 - The next stage's load is hand-written SPICE: its input switch (boot_switch, 5 um), its top-plate and replica switches (boot_switch_top, 2 um), two 75 fF cap_cmim, the replica capacitor and two StrongARM comparators held in reset.
 - The capacitance of out is measured in a transient with a 20 mV triangle on out. An .ac run can't hold the bootstrapped switches on, because their boost capacitors have no DC path.
 - The fine ramp runs at S1/6.6 rather than S1/8, so the transfer ends well before the end of the phase at ss_cold.
-- The sequencer's d_cosim clock-to-output delay is 200 ps, an estimate from the kit's typical Liberty until the flow gives one.
+- The sequencer's d_cosim clock-to-output delay is 200 ps. The routed sequencer gives 0.65 to 0.82 ns from its clock port at typical (strobe, launched on the falling edge, 1.9 to 2.0 ns), so every phase lands about 0.5 ns later than in the benches. No transistor bench runs with the routed delays.
 - Every bench runs with rshunt = 1 TOhm, because the boost capacitors and the summing node have no DC path and the operating point fails at ss_cold without it. Two conversions run before the measured ones, so the latches are set by the sequencer first.

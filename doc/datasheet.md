@@ -49,12 +49,84 @@ The stage is specified into the next stage of the pipeline, modelled in `spice/l
 
 ## Performance
 
-RESULTS
+Every figure below comes from `.ci/run` on a clean clone of commit a6242a6, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C), unless a row says otherwise. "Extracted core" means that the detector, coarse_source and fine_sink are simulated from their extracted layouts (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. Mismatch runs use 30 samples with fixed seeds at tt.
+
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| residue nonlinearity, 16 inputs at 20 MS/s | 1.5 mV | 0.51 | 0.42 | 0.37 | extracted core, stage bench |
+| preset to second detection, margin to the end of the phase | 3 ns or more | 13.0 | 8.7 | 15.7 | extracted core, stage bench |
+| interstage gain error, untrimmed | 1% | 0.08 | 0.08 | 0.11 | extracted core, stage bench |
+| interstage gain error, worst of 30 mismatch samples | 1% | 0.18 | | | extracted core, gain bench |
+| detector input offset, sigma of 30 samples | 5 mV | 2.53 | | | extracted detector, offset bench |
+| wake-up to a residue within 1.5 mV | 200 ns | 89 | 143 | 86 | extracted core, wake bench |
+| average supply power at 20 MS/s, transistors | 1 mW | 0.55 | | | extracted core, stage bench |
+| model against transistors, largest residue difference at 16 inputs | 0.8 mV | 0.43 | 0.20 | 0.79 | model and extracted core, model bench |
+| SNDR, model with an ideal 7-bit back end, 4096 samples (stretch) | 47 dB | 47.24 | | | model, sndr bench |
+| detector input noise, .noise estimate (stretch) | 0.3 mV rms | 0.23 | 0.22 | 0.24 | extracted detector, noise bench |
+| bad conversions, 16 inputs | 0 | 0 | 0 | 0 | extracted core, stage bench |
+| bad conversions after a supply ramp from 0 V | 0 of the last 4 | 0 | 0 | 0 | extracted core, startup bench |
+| bias generator loop gain | 0.8 | 0.53 | 0.54 | 0.53 | schematic, bias_loop bench |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL with the model, sequencer bench |
+| sequencer setup and hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.31, 0.12 | | | routed sequencer, flow bench |
+| violations after detailed routing | 0 | 0 | | | routed sequencer, flow bench |
+
+The power row counts the transistors. The routed sequencer adds 1.03 mW at 400 MHz (typical library, the bench's activity over ten conversions, flow bench), so the stage draws about 1.57 mW with its sequencer. The model agrees with the transistors when it is given their sub-ADC decisions. Its own sub-ADC, with thresholds from a block run, decides otherwise for one of the 16 inputs at ss_cold and at ff_hot, where the input lies within 3 mV of its threshold.
+
+Further rows of the project, from the same run:
+
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| offset of the residue's best-fit line | -15 to 15 mV | 3.97 | 0.64 | 1.21 | extracted core, stage bench |
+| lowest and highest residue | 0.35 to 0.85 V | 0.364, 0.844 | 0.360, 0.841 | 0.361, 0.841 | extracted core, stage bench |
+| TGa open to input TGs open | 50 ps or more | 186 | 267 | 141 | extracted core, stage bench |
+| input TGs open to transfer switches closed | 50 ps or more | 394 | 649 | 296 | extracted core, stage bench |
+| change of the read residue from 1 to 2 ns after samp opens | 0.1 mV | 0.005 | 0.006 | 0.005 | extracted core, stage bench |
+| spread of the capacitance on out, 0.3 to 0.85 V | 2% | 1.30 | 1.88 | 1.55 | extracted core, cout bench |
+| spread of the reference switches' on-resistance | 500 Ohm | 83 | 242 | 32 | schematic, tgate bench |
+| highest on-resistance of one TG unit | 5 kOhm | 1.53 k | 3.14 k | 0.78 k | schematic, tgate bench |
+| fine sink output resistance, 0.25 to 0.85 V | 50 MOhm or more | 273 | 790 | 100 | extracted, fine_sink bench |
+| fine sink booster loop, phase margin | 60 degrees or more | 74.6 | 72.5 | 79.6 | extracted, fine_sink_loop bench |
+| supply current while powered down | 1 uA | 0.03 | 0.007 | 0.93 | extracted core, wake bench |
+| bias generator starts from 0 V | yes | yes | yes | yes | schematic, bias_startup bench |
+| conversion with no detection ends at tick 20, late raised, next three good | yes | yes | yes | yes | extracted core, overrange bench |
+
+The five crossings of the ranges (`doc/crossings.md`, from `make crossings`) meet every row that was run there, with the fit offset from -8.1 to +8.2 mV. The model bench, the mismatch benches, startup and overrange were not run at the crossings.
 
 ## Curves
 
-PLOTS
+![Residue and its error after the best fit](plots/residue.png)
+
+The residue against the input at the 16 inputs of the stage bench, and its error after the best-fit line against 2 Vin - D Vref, at the three corners (stage bench, extracted core, CI run of a6242a6).
+
+![One conversion](plots/conversion.png)
+
+One conversion at 0.58 V (D = 0) at tt: out, x - xr, the coarse enable, the fine sink's enable (drawn as on), samp and preset. The coarse ramp runs from the preset level until the first detection, the fine ramp brings out back, and the second detection stops the fine sink one gate later and opens samp after its delay (`doc/waves/conversion.sp`, extracted core, run by `make plots`).
+
+![Wake-up](plots/wake.png)
+
+Wake from power-down at tt: run rises at 1000 ns after 1 us asleep, pd falls once run is synchronised, and the input alternates between 0.36 and 0.84 V (`doc/waves/wake.sp`, extracted core, run by `make plots`). The wake bench puts the first good residue 89 ns after pd falls.
+
+![SNDR spectrum](plots/sndr.png)
+
+The model at tt with its noise terms and an ideal 7-bit back end, a -1 dBFS sine of 16384 samples (`make sndr`): 47.39 dB, and 48.78 dB without noise (`doc/sndr.md`).
+
+| detector | coarse_source | fine_sink |
+|---|---|---|
+| ![detector](plots/layout_detector.png) | ![coarse_source](plots/layout_coarse_source.png) | ![fine_sink](plots/layout_fine_sink.png) |
+
+The three drawn cells. The detector (892 um2) has a common-centroid cross-quad input pair with dummies. Each ramp cell (192 and 757 um2) has its current device and cascode about their replica. Each is DRC clean and LVS matched in its own configuration, and its one row is met at the three corners: detector delay at the fine slope 0.57, 1.03 and 0.41 ns (limit 1.1 ns), coarse current 83.2, 49.7 and 131.3 uA (48 to 140 uA), fine current 12.9, 7.7 and 20.4 uA (7.5 to 22 uA), at tt, ss_cold and ff_hot.
 
 ## Sequencer
 
-SEQUENCER
+The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`), taken through the kit's stock OpenROAD flow on sg13g2_stdcell by `flow/run.sh` (flow bench, CI run of a6242a6).
+
+| figure | value |
+|---|---|
+| clock | 400 MHz, 20 ticks a conversion |
+| cells | 149 (28 flip-flops, the clock gate, 18 clock buffers), 2,506 um2 |
+| worst setup slack, 5% derate | 0.31 ns (slow, 1.08 V, 125 C) |
+| worst hold slack, 5% derate | 0.12 ns (fast, 1.32 V, -40 C) |
+| violations after detailed routing | 0 |
+| power at 400 MHz, typical library | 1.03 mW |
+
+In sleep its clock is gated by sg13g2_lgcp_1, so only the reset and run synchronisers see the clock. ready rises 50 ticks after pd falls, and conversions start at the first sample phase after pd falls. late is raised when a conversion reaches tick 20 without a second detection, and the end of the ramp phase at tick 20 then opens samp and stops both ramps.

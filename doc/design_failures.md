@@ -52,7 +52,7 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 
 - **StrongARM decided by its latch's state.** With a NAND SR latch on outp and outn, both comparators gave the same decision for +/-2 mV inputs. A latch gate loads its two inputs unequally according to its state, which outweighed the input. Equal inverters now buffer outp and outn ahead of a NOR latch.
 
-- **The thresholds sit 10 to 20 mV low.** The sub-ADC block of the model bench finds both comparators' thresholds 14.5 and 13.5 mV below the ladder's taps at tt, and 10.5 and 7.5 mV at ss_cold. That is inside the 62.5 mV redundancy, but the stage bench's input at 0.649 V is 13.5 mV below the upper tap, so it is decided D = +1 at every corner. At ss_cold the sub-ADC block puts that threshold at 0.652 V, 3 mV above what the stage decides, so the model's own sub-ADC decides D = 0 there. The model bench now gives the model the transistor stage's decisions and prints how many of its own differ (model_decisions_differ).
+- **The thresholds sit 10 to 20 mV low.** The sub-ADC block of the model bench finds the comparators' thresholds 14.5 and 13.5 mV below the ladder's taps at tt, 10.5 and 7.5 mV at ss_cold, and 19.5 and 17.5 mV at ff_hot. That is inside the 62.5 mV redundancy, but the stage bench's input at 0.649 V is 13.5 mV below the upper tap, so it is decided D = +1 at every corner. At ss_cold the sub-ADC block puts that threshold at 0.652 V, 3 mV above what the stage decides, so the model's own sub-ADC decides D = 0 there, and at ff_hot it decides D = -1 at 0.518 V, which the stage decides D = 0. The model bench now gives the model the transistor stage's decisions and prints how many of its own differ (model_decisions_differ: 0, 1 and 1 at tt, ss_cold and ff_hot).
 
 ## Stage
 
@@ -81,6 +81,7 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **The load fell off out while samp was open.** A handover run placed after the stop runs had samp open, so the next stage's capacitors floated and the fine rate read 81 mV/ns. The handovers now run with samp closed.
 - **The fine current had not settled at the crossing.** After a coarse stop at full current the fine sink's current rises by 3 to 7% over 2 to 3 ns at tt and ff_hot, and falls from above at ss_cold. A fine rate taken long after its start overstated the overshoot. The model now carries the settling (settle2, tau2) fitted on two handovers.
 - **The fine sink stops before its enable reaches vdd/2.** Taking the overshoot as the fine rate times the delay to fine_enb at vdd/2 overstated it by 2.2 mV at tt, and the first comparison missed by 2.2 to 2.8 mV. The fall after the stop is now taken from the fine ramp's line, and the model at tt agreed within 0.58 mV.
+- **The network block had no ladder on the references.** The sub-ADC's ladder draws its current through the 50 Ohm reference sources, which moves vrefp down and vrefn up by about 0.3 mV in the stage. Without it the block's crossing levels stepped too little between decisions, and the model missed by 1.03 mV at ff_hot (0.58 at tt, 0.74 at ss_cold), low for D = +1 and high for D = -1. With the ladder in the block, and the fine handovers read about 0.4 and 0.75 V, the model bench gives 0.43, 0.20 and 0.79 mV at tt, ss_cold and ff_hot (CI run of the README's table).
 
 ## Layout
 

@@ -4,7 +4,7 @@ The model (`rtl/hop_ramp_model.sv`) converts a coherent sine at -1 dBFS under th
 
 ## make sndr
 
-`make sndr` runs `sndr/hop_ramp_sndr.toml`, whose bench sndr_long takes 16384 samples of a sine with 4093 cycles. The run recorded here was made on 2026-12-25 from the tree of the final CI run below, and took 5.2 minutes on 8 busy cores (the block decks take nearly all of it, and the two Icarus runs a few seconds).
+`make sndr` runs `sndr/hop_ramp_sndr.toml`, whose bench sndr_long takes 16384 samples of a sine with 4093 cycles. The run recorded here was made from the tree of commit 887a96d, whose model, block decks and cells are those of a6242a6, and took 5.2 minutes with the other cores busy (the block decks take nearly all of it, the two Icarus runs a few seconds).
 
 | figure | noise on (seed 1) | noise off |
 |---|---|---|
@@ -16,6 +16,6 @@ The stretch row asks for 47 dB, which is met by 0.4 dB. Without noise the model 
 
 ## CI
 
-The sndr bench in `signoff/hop_ramp.toml` does the same with 4096 samples (1021 cycles) and gave 47.21 dB with noise and 48.76 dB without it in a `signoff sim` run at tt before the final CI run. It takes about 5 minutes on a busy machine, nearly all of it in the block decks.
+The sndr bench in `signoff/hop_ramp.toml` does the same with 4096 samples (1021 cycles). In the CI run of a6242a6 on a clean clone it gave 47.24 dB with noise (ENOB 7.55) and 48.78 dB without, at tt, and took 5.1 minutes, nearly all of it in the block decks.
 
 ![Spectrum of the model at tt](plots/sndr.png)
