@@ -45,7 +45,7 @@ The sequencer has clk (400 MHz), rst_n, run and done as inputs, and the five pha
 
 ## Load
 
-The stage is specified into the next stage of the pipeline, modelled in `spice/load_replica.spice`. Its input switch is a bootstrapped NMOS (5 um) that tracks out while this stage transfers, its sampling capacitors are two 75 fF cap_cmim, and its top-plate switch to vcm is a bootstrapped NMOS (2 um) that samp opens. It has its own replica node ld_ref, a copy of the top-plate switch onto 188 fF, and the residue is what that stage resolves, V(ld_in) - V(ld_top) + V(ld_ref). Its top-plate switches return through a vcm route of their own, as in a pipeline. Two StrongARM inputs of the next sub-ADC load ld_in. With this load out carries about 280 to 300 fF during the transfer.
+The stage is specified into the next stage of the pipeline, modelled in `spice/load_replica.spice`. Its input switch is a bootstrapped NMOS (5 um) that tracks out while this stage transfers, its sampling capacitors are two 75 fF cap_cmim, and its top-plate switch to vcm is a bootstrapped NMOS (2 um) that samp opens. It has its own replica node ld_ref, a copy of the top-plate switch onto 188 fF, and the residue is what that stage resolves, V(ld_in) - V(ld_top) + V(ld_ref). Its top-plate switches return through a vcm route of their own, as in a pipeline. Two StrongARM inputs of the next sub-ADC load ld_in. With this load out carries 256 to 300 fF during the transfer over the corners (ramp block of the model bench).
 
 ## Performance
 
