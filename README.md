@@ -18,7 +18,7 @@ The ideal residue is Vres - Vcm = 2 (Vin - Vcm) - D (Vrefp - Vcm), with D in {-1
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a6242a6 (its `signoff run` of each configuration in `signoff/`), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The detector, coarse_source and fine_sink are drawn (below), and every bench that holds one of them simulates it from its extracted netlist (Magic, capacitance only); every other cell is simulated from its schematic. Those benches are marked "extracted core" in the last column; signoff's own wording for each such row is "met on the schematic". Every configuration ended in SIGNOFF PASS, and `.ci/run` exited 0 (its lock check was N/A, as the clone had no lock beside it). The full datasheet, with its curves, is `doc/datasheet.md`.
+The figures below come from `.ci/run` on a clean clone of commit a6242a6 (its `signoff run` of each configuration in `signoff/`), at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The detector, coarse_source and fine_sink are drawn (below), and every bench that holds one of them simulates it from its extracted netlist (Magic, capacitance only); every other cell is simulated from its schematic. Those benches are marked "extracted core" in the last column; signoff's own wording for each such row is "met on the schematic". Every configuration ended in SIGNOFF PASS, and `.ci/run` exited 0 (its lock check was N/A, as the clone had no lock beside it). A second `.ci/run` on a clean clone of 9af3f93, after changes to documents, plots and the model's comments only, gave every figure the same. The full datasheet, with its curves, is `doc/datasheet.md`.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Every row and part of the specification is built, and `signoff/pending` is empty
 
 The crossings of the specification's ranges (slow devices with fast passives, fast devices at 1.08 V, fast devices with slow passives, both skewed processes cold) are recorded in `doc/crossings.md`, from `make crossings`: every row is met there, and the fit offset runs from -8.1 to +8.2 mV over the eight corners. The model bench was not run at the crossings.
 
-One whole-stage conversion takes about 30 s of one core with the three drawn cells extracted. The whole `.ci/run` took 36.0 minutes on 8 cores, over the 30-minute aim: the model bench adds about 12 minutes of one core at each corner, and the Cs fault reruns the stage bench at tt (6 minutes). The model bench takes about 12 minutes at each corner (its block decks about 5, the transistor stage the rest), and the sndr bench about 5 minutes at tt.
+One whole-stage conversion takes about 30 s of one core with the three drawn cells extracted. The whole `.ci/run` took 36.0 and 35.7 minutes in those two runs on 8 cores, over the 30-minute aim: the model bench adds about 12 minutes of one core at each corner, and the Cs fault reruns the stage bench at tt (6 minutes). The model bench takes about 12 minutes at each corner (its block decks about 5, the transistor stage the rest), and the sndr bench about 5 minutes at tt.
 
 ## Drawn cells
 
@@ -98,7 +98,7 @@ Each is drawn by a short Magic Tcl script in `layout/` (with the shared procedur
 | sub-ADC (`benches/model/subadc.sp`) | each comparator's threshold |
 | bias wake, detector noise (`benches/noise.sp`) | the bias time constant, the detector's input noise |
 
-The model bench then runs the stage bench's deck at its 16 inputs and the model at the same inputs, with the transistor stage's decisions given to the model, and prints the largest residue difference with no fit (agreement_mv) and how many of the model's own decisions differ. The sequencer bench runs the RTL around the model with parameters from the plan's budgets (`tests/cases/model/plan.txt`), and the sndr bench passes a -1 dBFS sine of 4096 samples through it with an ideal 7-bit back end (`doc/sndr.md`).
+The model bench then runs the stage bench's deck at its 16 inputs and the model at the same inputs, with the transistor stage's decisions given to the model, and prints the largest residue difference with no fit (agreement_mv) and how many of the model's own decisions differ. The sequencer bench runs the RTL around the model with parameters from the plan's budgets (`tests/cases/model/plan.txt`). The sndr bench takes the model's parameters from the block decks at tt and passes a -1 dBFS sine of 4096 samples through it with an ideal 7-bit back end (`doc/sndr.md`).
 
 ## Sequencer layout
 
