@@ -24,13 +24,6 @@ def test_straight_line_needs_two_abscissae():
         parameters.straight_line([(1.0, 1.0), (1.0, 2.0)])
 
 
-def test_interpolate_inside_and_outside():
-    points = [(0.0, 0.0), (1.0, 10.0)]
-    assert parameters.interpolate(points, 0.25) == pytest.approx(2.5)
-    with pytest.raises(parameters.BlockError):
-        parameters.interpolate(points, 1.5)
-
-
 # HANDOVER
 def synthetic_handover(slope1=0.25e9, slope2=0.04e9, settle=0.06, tau=2e-9, cout=280e-15,
                        leak=0.6e-6, delay=0.1e-9):

@@ -113,10 +113,14 @@ def test_ideal_stage_gives_ideal_sndr(tmp_path, capsys):
     assert max(float(level) for key, level in levels.items() if key not in ("0", str(CYCLES))) < -55
 
 
+def quantisation_power(tmp_path, capsys, vin):
+    """Power of everything but the signal for an ideal stage, from its measured SNDR."""
+    return signal_power() / 10 ** (measure(tmp_path, capsys, vin) / 10)
+
+
 def test_extra_tone_adds_its_power(tmp_path, capsys):
     vin = sine()
-    ideal = measure(tmp_path, capsys, vin)
-    quantisation = signal_power() / 10 ** (ideal / 10)
+    quantisation = quantisation_power(tmp_path, capsys, vin)
     tone = 2 * LSB * numpy.sin(2 * math.pi * 347 * numpy.arange(SAMPLES) / SAMPLES)
     expected = 10 * math.log10(signal_power() / (quantisation + 2.0 ** 2 / 2))
     assert measure(tmp_path, capsys, vin, disturbance=tone) == pytest.approx(expected, abs=0.3)
@@ -124,8 +128,7 @@ def test_extra_tone_adds_its_power(tmp_path, capsys):
 
 def test_input_noise_adds_its_power(tmp_path, capsys):
     vin = sine()
-    ideal = measure(tmp_path, capsys, vin)
-    quantisation = signal_power() / 10 ** (ideal / 10)
+    quantisation = quantisation_power(tmp_path, capsys, vin)
     noise = numpy.random.default_rng(7).normal(0.0, 1e-3, SAMPLES)
     expected = 10 * math.log10(signal_power() / (quantisation + (1e-3 / LSB) ** 2))
     assert measure(tmp_path, capsys, vin, disturbance=noise) == pytest.approx(expected, abs=0.3)
@@ -133,8 +136,7 @@ def test_input_noise_adds_its_power(tmp_path, capsys):
 
 def test_residue_noise_counts_at_half_weight(tmp_path, capsys):
     vin = sine()
-    ideal = measure(tmp_path, capsys, vin)
-    quantisation = signal_power() / 10 ** (ideal / 10)
+    quantisation = quantisation_power(tmp_path, capsys, vin)
     noise = numpy.random.default_rng(11).normal(0.0, 2e-3, SAMPLES)
     expected = 10 * math.log10(signal_power() / (quantisation + (1e-3 / LSB) ** 2))
     assert measure(tmp_path, capsys, vin, residue_error=noise) == pytest.approx(expected, abs=0.3)

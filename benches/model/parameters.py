@@ -10,6 +10,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import residue  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = Path(__file__).resolve().parent
 PERIOD_NS = 50.0
@@ -213,24 +217,14 @@ def handover_figures(handover):
 
 
 def straight_line(points):
-    count = len(points)
-    mean_x = sum(x for x, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if spread == 0:
+    """Least-squares line through (x, y) points, as its value at x = 0 and its slope."""
+    try:
+        slope, base = residue.line_fit([x for x, _ in points], [y for _, y in points])
+    except residue.BenchError:
         raise BlockError("a line through one abscissa")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
-    return mean_y - slope * mean_x, slope
+    return base, slope
 
 
-def interpolate(points, at):
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 <= at <= x1:
-            return y0 + (y1 - y0) * (at - x0) / (x1 - x0)
-    raise BlockError(f"{at:.3g} outside the points read")
-
-
-# NETWORK
 def pwl(points):
     return " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
 

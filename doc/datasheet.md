@@ -100,11 +100,11 @@ The residue against the input at the 16 inputs of the stage bench, and its error
 
 ![One conversion](plots/conversion.png)
 
-One conversion at 0.58 V (D = 0) at tt: out, x - xr, the coarse enable, the fine sink's enable (drawn as on), samp and preset. The coarse ramp runs from the preset level until the first detection, the fine ramp brings out back, and the second detection stops the fine sink one gate later and opens samp after its delay (`doc/waves/conversion.sp`, extracted core, run by `make plots`).
+One conversion at 0.58 V (D = 0) at tt: out, x - xr, the coarse enable, the fine sink's enable (drawn as on), samp and preset. The coarse ramp runs from the preset level until the first detection, the fine ramp brings out back, and the second detection stops the fine sink one gate later and opens samp after its delay (`doc/waves/conversion.sp`, extracted core, run at tt through `doc/waves/waves.toml` as `make plots` does, on the tree of 887a96d).
 
 ![Wake-up](plots/wake.png)
 
-Wake from power-down at tt: run rises at 1000 ns after 1 us asleep, pd falls once run is synchronised, and the input alternates between 0.36 and 0.84 V (`doc/waves/wake.sp`, extracted core, run by `make plots`). The wake bench puts the first good residue 89 ns after pd falls.
+Wake from power-down at tt: run rises at 1000 ns after 1 us asleep, pd falls once run is synchronised, and the input alternates between 0.36 and 0.84 V (`doc/waves/wake.sp`, extracted core, run the same way). The wake bench puts the first good residue 89 ns after pd falls.
 
 ![SNDR spectrum](plots/sndr.png)
 
