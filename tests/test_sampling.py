@@ -1,0 +1,126 @@
+import importlib.util
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("sampling", ROOT / "benches" / "sampling.py")
+sampling = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(sampling)
+
+VCM = 0.6
+AMPLITUDE = 0.222813
+SINES = {"fast": (9.375e6, 0.3), "slow": (1.875e6, 1.1)}
+FIRST_OPEN = 146.6e-9
+
+
+def held(name, index, lag=0.0, gain=1.0, third=0.0):
+    frequency, phase = SINES[name]
+    time = FIRST_OPEN + 50e-9 * index
+    angle = 2 * math.pi * frequency * (time - lag) + phase
+    return VCM + 0.002 + gain * AMPLITUDE * math.sin(angle) + third * math.sin(3 * angle)
+
+
+def lines(lag=0.0, gain=1.0, third=1e-4, count=32, gap=200e-12, drop=None):
+    text = []
+    for name, (frequency, phase) in SINES.items():
+        if drop != ("sine", name):
+            text.append(f"sine {name} frequency {frequency} amplitude {AMPLITUDE} phase {phase} "
+                        f"offset {VCM}")
+    for name in SINES:
+        for index in range(count):
+            time = FIRST_OPEN + 50e-9 * index
+            value = held(name, index, lag, gain, third)
+            text.append(f"sample {name} open {time:.6e} input_open {time + gap:.6e} held {value:.9f}")
+    return text
+
+
+def run(text):
+    sines, samples = sampling.parse(text)
+    return {name: sampling.figures(sines[name], samples[name]) for name in sampling.NAMES}
+
+
+def test_harmonic_sets_sndr():
+    # The third harmonic of 15/32 folds to 13/32, so it is all error: SNDR = 20 log(A / d).
+    results = run(lines(third=AMPLITUDE / 1000))
+    for name in SINES:
+        assert results[name][0] == pytest.approx(60.0, abs=0.01)
+
+
+def test_smaller_error_reads_higher():
+    low = run(lines(third=AMPLITUDE / 100))["fast"][0]
+    high = run(lines(third=AMPLITUDE / 3000))["fast"][0]
+    assert low == pytest.approx(40.0, abs=0.01)
+    assert high == pytest.approx(69.54, abs=0.01)
+
+
+def test_lag_sign_and_size():
+    for lag in (80e-12, -35e-12, 2.2e-9):
+        results = run(lines(lag=lag))
+        for name in SINES:
+            assert results[name][1] == pytest.approx(lag, abs=0.2e-12)
+
+
+def test_gain_reads_a_factor_of_two():
+    results = run(lines(gain=2.0))
+    assert results["fast"][2] == pytest.approx(2.0, rel=1e-6)
+    assert results["slow"][2] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_missing_sine_line_fails():
+    with pytest.raises(sampling.BenchError):
+        sampling.parse(lines(drop=("sine", "slow")))
+
+
+def test_short_sequence_fails():
+    with pytest.raises(sampling.BenchError):
+        sampling.parse(lines(count=31))
+
+
+def test_order_broken_fails():
+    with pytest.raises(sampling.BenchError):
+        sampling.parse(lines(gap=-20e-12))
+
+
+def test_sentinel_fails():
+    text = lines()
+    text[5] = text[5].replace("input_open", "input_open 1.0 unused")
+    with pytest.raises(sampling.BenchError):
+        sampling.parse(text)
+
+
+def test_garbled_lines_fail():
+    for bad in ("sample fast open nan input_open 1e-9 held 0.5",
+                "sample fast open 1e-9 held 0.5",
+                "sampled fast open 1e-9 input_open 2e-9 held 0.5"):
+        text = lines()
+        text[3] = bad
+        with pytest.raises(sampling.BenchError):
+            sampling.parse(text)
+
+
+def test_flat_sequence_fails():
+    text = lines(gain=0.0, third=0.0)
+    with pytest.raises(sampling.BenchError):
+        run(text)
+
+
+def test_command_fails_without_file(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "sampling.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "sampling:" in result.stderr
+
+
+def test_command_prints_figures(tmp_path):
+    (tmp_path / "samples.txt").write_text("\n".join(lines(lag=80e-12, third=AMPLITUDE / 2000)) + "\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "sampling.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["sndr_nyquist_db"]) == pytest.approx(66.02, abs=0.01)
+    assert float(printed["lag_nyquist_ps"]) == pytest.approx(80.0, abs=0.1)
+    assert float(printed["sndr_low_db"]) == pytest.approx(66.02, abs=0.01)

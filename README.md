@@ -84,7 +84,7 @@ One whole-stage conversion takes about 30 s of one core with the three drawn cel
 ![coarse_source](doc/plots/layout_coarse_source.png)
 ![fine_sink](doc/plots/layout_fine_sink.png)
 
-Each is drawn by a short Magic Tcl script in `layout/` (with the shared procedures in `layout/draw.tcl`), built by `make layout` into build/layout. The detector's input pair is a common-centroid cross-quad with dummies, its loads mirrored about it, and its bias mirror in one row; each ramp cell's current device and cascode sit about their replica. `layout/rules.py` measures the latch-up tie distance (LU.b) and the wide-metal spacing on each GDS (`make rules`), and `layout/extblock.py` adds the EXTBlock over each rppd that Magic leaves out.
+Each is drawn by a short Magic Tcl script in `layout/` (with the shared procedures in `layout/draw.tcl`), built by `make layout` into build/layout. The detector's input pair is a common-centroid cross-quad with dummies, its loads mirrored about it, and its bias mirror in one row; each ramp cell's current device and cascode are drawn in rows ended by dummies. The replicas that set the ramp currents are in bias_gen today, not beside the ramp cells, and bias_gen is not drawn yet, so the ramp currents follow the mismatch between two cells that are not placed together. `layout/rules.py` measures the latch-up tie distance (LU.b) and the wide-metal spacing on each GDS (`make rules`), and `layout/extblock.py` adds the EXTBlock over each rppd that Magic leaves out.
 
 ## Model
 

@@ -114,7 +114,7 @@ The model at tt with its noise terms and an ideal 7-bit back end, a -1 dBFS sine
 |---|---|---|
 | ![detector](plots/layout_detector.png) | ![coarse_source](plots/layout_coarse_source.png) | ![fine_sink](plots/layout_fine_sink.png) |
 
-The three drawn cells. The detector (892 um2) has a common-centroid cross-quad input pair with dummies. Each ramp cell (192 and 757 um2) has its current device and cascode about their replica. Each is DRC clean and LVS matched in its own configuration, and its one row is met at the three corners: detector delay at the fine slope 0.57, 1.03 and 0.41 ns (limit 1.1 ns), coarse current 83.2, 49.7 and 131.3 uA (48 to 140 uA), fine current 12.9, 7.7 and 20.4 uA (7.5 to 22 uA), at tt, ss_cold and ff_hot.
+The three drawn cells. The detector (892 um2) has a common-centroid cross-quad input pair with dummies. Each ramp cell (192 and 757 um2) has its current device and cascode drawn in rows ended by dummies. The replicas that set their currents are in bias_gen today, not beside them, and bias_gen is not drawn yet. Each is DRC clean and LVS matched in its own configuration, and its one row is met at the three corners: detector delay at the fine slope 0.57, 1.03 and 0.41 ns (limit 1.1 ns), coarse current 83.2, 49.7 and 131.3 uA (48 to 140 uA), fine current 12.9, 7.7 and 20.4 uA (7.5 to 22 uA), at tt, ss_cold and ff_hot.
 
 ## Sequencer
 
