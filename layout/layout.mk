@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := coarse_source fine_sink detector
+DRAWN := coarse_source fine_sink detector cap_array
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout rules layout-plots
