@@ -6,7 +6,6 @@ import os
 import sys
 
 SAMPLES = 32
-NAMES = {"fast": "nyquist", "slow": "low"}
 
 
 class BenchError(Exception):
@@ -14,42 +13,39 @@ class BenchError(Exception):
 
 
 def parse(lines):
-    sines = {}
-    samples = {}
+    sine = None
+    samples = []
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words:
             continue
         try:
             if words[0] == "sine":
-                fields = dict(zip(words[2::2], words[3::2]))
-                sines[words[1]] = {key: float(fields[key])
-                                   for key in ("frequency", "amplitude", "phase", "offset")}
+                fields = dict(zip(words[1::2], words[2::2]))
+                sine = {key: float(fields[key])
+                        for key in ("frequency", "amplitude", "phase", "offset", "share")}
             elif words[0] == "sample":
                 fields = dict(zip(words[2::2], words[3::2]))
-                samples.setdefault(words[1], []).append(
-                    {key: float(fields[key]) for key in ("open", "input_open", "held")})
+                samples.append({key: float(fields[key])
+                                for key in ("open", "input_open", "plates", "gap")})
             else:
                 raise ValueError(words[0])
         except (KeyError, ValueError, IndexError) as error:
             raise BenchError(f"line {number} not understood ({error}): {line.strip()}")
-    for name in NAMES:
-        if name not in sines:
-            raise BenchError(f"no sine line for {name}")
-        rows = samples.get(name, [])
-        if len(rows) != SAMPLES:
-            raise BenchError(f"{name}: {len(rows)} samples of {SAMPLES}")
-        for row in rows:
-            if not all(math.isfinite(value) for value in row.values()):
-                raise BenchError(f"{name}: a sample is not a number")
-            # A missing edge leaves the mask's sentinel of 1 s.
-            if row["open"] > 0.5 or row["input_open"] > 0.5:
-                raise BenchError(f"{name}: a switch never opened")
-            if row["input_open"] <= row["open"]:
-                raise BenchError(f"{name}: the input switches opened before TGa")
-    if set(samples) - set(NAMES):
-        raise BenchError(f"samples of an unknown sine: {sorted(set(samples) - set(NAMES))}")
-    return sines, samples
+    if sine is None:
+        raise BenchError("no sine line")
+    if len(samples) != SAMPLES:
+        raise BenchError(f"{len(samples)} samples of {SAMPLES}")
+    for row in samples:
+        if not all(math.isfinite(value) for value in row.values()):
+            raise BenchError("a sample is not a number")
+        # A missing edge leaves the mask's sentinel of 1 s.
+        if row["open"] > 0.5 or row["input_open"] > 0.5:
+            raise BenchError("a switch never opened")
+        if row["input_open"] <= row["open"]:
+            raise BenchError("the input switches opened before TGa")
+        row["held"] = row["plates"] - sine["share"] * row["gap"]
+    return sine, samples
 
 
 def solve3(matrix, vector):
@@ -104,16 +100,16 @@ def main():
     path = os.path.join(folder, "samples.txt")
     try:
         with open(path) as handle:
-            sines, samples = parse(handle.readlines())
-        results = {name: figures(sines[name], samples[name]) for name in NAMES}
+            sine, samples = parse(handle.readlines())
+        sndr, lag, gain = figures(sine, samples)
     except (OSError, BenchError) as error:
         print(f"sampling: {error}", file=sys.stderr)
         return 1
-    for name, label in NAMES.items():
-        sndr, lag, gain = results[name]
-        print(f"sndr_{label}_db = {sndr:.2f}")
-        print(f"lag_{label}_ps = {lag * 1e12:.1f}")
-        print(f"gain_{label} = {gain:.5f}")
+    gap = max(abs(row["gap"]) for row in samples)
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"lag_ps = {lag * 1e12:.1f}")
+    print(f"gain = {gain:.5f}")
+    print(f"largest_gap_mv = {gap * 1e3:.3f}")
     return 0
 
 

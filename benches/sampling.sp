@@ -1,121 +1,9 @@
-hop_ramp sampling network, held sample of a sine near fs/2 and near fs/10
+hop_ramp sampling network, held sample of a -1 dBFS sine at 15/32 of 20 MS/s
+.param frequency=9.375e6
+.param phase=0.3
 .include ../spice/sampling_network.spice
 .include ../spice/load_replica.spice
 .include sequencer.inc
 .include references.inc
-vsupply supply 0 {vdd}
-.param start=0
-
-* INPUT
-* Coherent -1 dBFS sines (0.2228 V about vcm) of 32 samples at 20 MS/s: 15 cycles (9.375 MHz), then 3 cycles
-* (1.875 MHz). The source changes frequency at a tick-0 edge, so the step settles within the
-* sample phase of the next conversion. Two conversions run before each set.
-.param amplitude=0.222813
-.param fast=9.375e6
-.param slow=1.875e6
-.param phase_fast=0.3
-.param phase_slow=1.1
-.param switch_at=1721.5e-9
-bsine vin_s 0 v = time < switch_at ? vcm + amplitude * sin(2 * pi * fast * time + phase_fast)
-+ : vcm + amplitude * sin(2 * pi * slow * time + phase_slow)
-vrun run 0 pwl(0 0 12n 0 12.05n {vdd})
-
-* PHASES
-* The sub-ADC is left out and D held at 0, so bs returns to vcm in every transfer.
-xctrl vdd vss phi1_d strobe_d preset_d ramp_d pd_d vss vss tga tgab smp smpb xfer xferb rp rpb rc rcb
-+ rn rnb pre strobe_b ramp_b pd_b pdb ctrl_buffer
-
-* SAMPLING NETWORK AND ITS LOADS
-* The detector holds x and xr as in the stage, and stop_logic loads det. The ramp cells hang
-* their junctions on out with both held off, so out carries what it carries while sampling.
-xbias vdd vss pd_b idet vbp vbpc vbn vbnc bias_gen
-xnet vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb
-+ sampling_network
-xpreset out pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xdet vdd vssa x xr idet pd_b det detector
-xstop vdd vss det pre ramp_b xfer coarse_en fine_enb samp done stop_logic
-xcoarse vdd vss vbp vbpc vss out coarse_source
-xfine vdd vss vbn vbnc vdd out fine_sink
-xload vdd vss out vcm_load phi1_d samp ld_in ld_top ld_ref load_replica
-
-* WIRE LOADS
-* As in the stage.
-cw_out out vss 10f
-cw_vin vin vss 6f
-cw_vcm vcm vss 8f
-cw_vrefp vrefp vss 8f
-cw_vrefn vrefn vss 8f
-cw_det det vss 2f
-cw_samp samp vss 6f
-cw_tga tga vss 4f
-cw_tgab tgab vss 4f
-cw_smp smp vss 6f
-cw_smpb smpb vss 6f
-cw_xfer xfer vss 6f
-cw_xferb xferb vss 6f
-cw_rp rp vss 6f
-cw_rpb rpb vss 6f
-cw_rc rc vss 6f
-cw_rcb rcb vss 6f
-cw_rn rn vss 6f
-cw_rnb rnb vss 6f
-cw_pre pre vss 4f
-cw_idet idet vss 4f
-
-* HELD SAMPLES
-* TGa has opened once its gate drive (gate less vcm) falls through the level, and the input
-* switches once theirs (gate less vin) does. Between the two, x floats while bs and out still
-* track, so the held level is the mean of bs and out less x - xr times x's capacitance over
-* Cs + Cf. That factor is taken from the drawn sizes (1.05); a few percent off moves only what
-* vin did since TGa opened, far below the figures read here.
-.csparam vdd_c={vdd}
-.csparam vcm_c={vcm}
-.csparam amplitude_c={amplitude}
-.csparam fast_c={fast}
-.csparam slow_c={slow}
-.csparam phase_fast_c={phase_fast}
-.csparam phase_slow_c={phase_slow}
-.csparam level_c=0.3
-.csparam share_c=1.05
-.control
-set num_threads=1
-save v(vin) v(vcm) v(x) v(xr) v(bs) v(out) v(preset_d) v(tga) v(tgab) v(smp) v(smpb)
-* d_cosim lowercases the path that it is given, so the build is linked into the run folder.
-shell ln -sf "$ROOT/build/rtl/sequencer_cosim.vvp" sequencer_cosim.vvp
-tran 50p 3465n 0 50p
-
-* GATE DRIVES
-let tga_drive = v(tga) - v(vcm)
-let tga_drive_p = v(vcm) - v(tgab)
-let input_drive = v(smp) - v(vin)
-let input_drive_p = v(vin) - v(smpb)
-
-let half = vdd_c / 2
-echo "sine fast frequency $&fast_c amplitude $&amplitude_c phase $&phase_fast_c offset $&vcm_c" > samples.txt
-echo "sine slow frequency $&slow_c amplitude $&amplitude_c phase $&phase_slow_c offset $&vcm_c" >> samples.txt
-let index = 0
-while index < 68
-  let edge = index + 1
-  meas tran tpre when v(preset_d)=$&half rise=$&edge
-  let window = (time gt tpre - 1n) and (time lt tpre + 3n)
-  let mask = window and (tga_drive lt level_c) and (tga_drive_p lt level_c)
-  let ttga = vecmin(time * mask + 1 - mask)
-  let mask = window and (time gt ttga) and (input_drive lt level_c) and (input_drive_p lt level_c)
-  let tinput = vecmin(time * mask + 1 - mask)
-  let tread = (ttga + tinput) / 2
-  meas tran bs_held find v(bs) at=$&tread
-  meas tran out_held find v(out) at=$&tread
-  meas tran x_held find v(x) at=$&tread
-  meas tran xr_held find v(xr) at=$&tread
-  let held = (bs_held + out_held) / 2 - share_c * (x_held - xr_held)
-  if (index ne 0) and (index ne 1) and (index ne 34) and (index ne 35)
-    if index lt 34
-      echo "sample fast open $&ttga input_open $&tinput held $&held" >> samples.txt
-    else
-      echo "sample slow open $&ttga input_open $&tinput held $&held" >> samples.txt
-    end
-  end
-  let index = index + 1
-end
-.endc
+.include sampling.inc
 .end

@@ -5,17 +5,18 @@
 xsin vdd vss vin bs smp smpb tgate
 xsout vdd vss vin out smp smpb tgate
 xtga vdd vss x vcm tga tgab tgate_half
-* The top plates face x, so the bottom plates' substrate capacitance hangs on driven nodes.
-XCS x bs cap_cmim w=10e-6 l=10e-6 m=1
-XCF x out cap_cmim w=10e-6 l=10e-6 m=1
+
+* CAPACITORS
+* Cs, Cf, Cos and Cr in one drawn array of unit cap_cmim. The top plates face x and xr, so the
+* bottom plates' substrate capacitance hangs on driven nodes or on vssa.
+xcaps x xr bs out kick vssa cap_array
 
 * REPLICA SUMMING NODE
 * The detector compares x with xr, which TGr samples from vcm on the same gate lines as TGa, so
-* TGa's injection lands on both alike. Cr equals Cs + Cf + Cos in area, and the rest of x's
-* capacitance has its twin on xr: the other gate of the input pair, TGr's junctions and an equal
-* wire. Cr returns to vssa with the detector, away from the logic's ground.
+* TGa's injection lands on both alike. Cr equals Cs + Cf + Cos in units, and the rest of x's
+* capacitance has its twin on xr: the other gate of the input pair and TGr's junctions. Cr
+* returns to vssa with the detector, away from the logic's ground.
 xtgr vdd vss xr vcm tga tgab tgate_half
-XCR xr vssa cap_cmim w=14.305e-6 l=14.305e-6 m=1
 
 * REFERENCES
 * The fine ramp's current through Cs flows in the selected reference switch, so the three
@@ -41,16 +42,13 @@ xrn3 vdd vss vrefn bs rn rnb tgate
 
 * OFFSET CANCEL
 * The kick line falls from vrefp to vrefn at preset and lifts every residue by 0.5 Cos/Cf, so
-* Cos (7.0 fF, 23 mV) takes out the middle of what is left of the final overshoot, the
-* next stage's replica leftover and TGa's, over corners and crossings.
-XCOS x kick cap_cmim w=2.16e-6 l=2.16e-6 m=1
+* Cos (one unit of the array, 7.1 fF, 23 mV) takes out the middle of what is left of the final
+* overshoot, the next stage's replica leftover and TGa's, over corners and crossings.
 xkp vdd vss vrefp kick xferb xfer tgate
 xkn vdd vss vrefn kick xfer xferb tgate
 
 * WIRE LOADS
-* Estimated at 0.2 fF/um, as in the stage.
-cw_x x vss 3f
-cw_xr xr vss 3f
+* Estimated at 0.2 fF/um, as in the stage. x and xr are wired inside the array.
 cw_bs bs vss 4f
 cw_kick kick vss 1f
 .ends sampling_network

@@ -15,6 +15,7 @@ VCM = 0.6
 AMPLITUDE = 0.222813
 SINES = {"fast": (9.375e6, 0.3), "slow": (1.875e6, 1.1)}
 FIRST_OPEN = 146.6e-9
+SHARE = 1.15
 
 
 def held(name, index, lag=0.0, gain=1.0, third=0.0):
@@ -24,55 +25,59 @@ def held(name, index, lag=0.0, gain=1.0, third=0.0):
     return VCM + 0.002 + gain * AMPLITUDE * math.sin(angle) + third * math.sin(3 * angle)
 
 
-def lines(lag=0.0, gain=1.0, third=1e-4, count=32, gap=200e-12, drop=None):
+def lines(name="fast", lag=0.0, gain=1.0, third=1e-4, count=32, gap=200e-12, sine=True,
+          tracking=0.0):
+    frequency, phase = SINES[name]
     text = []
-    for name, (frequency, phase) in SINES.items():
-        if drop != ("sine", name):
-            text.append(f"sine {name} frequency {frequency} amplitude {AMPLITUDE} phase {phase} "
-                        f"offset {VCM}")
-    for name in SINES:
-        for index in range(count):
-            time = FIRST_OPEN + 50e-9 * index
-            value = held(name, index, lag, gain, third)
-            text.append(f"sample {name} open {time:.6e} input_open {time + gap:.6e} held {value:.9f}")
+    if sine:
+        text.append(f"sine frequency {frequency} amplitude {AMPLITUDE} phase {phase} offset {VCM} "
+                    f"share {SHARE}")
+    for index in range(count):
+        time = FIRST_OPEN + 50e-9 * index
+        # x has followed the plates since TGa opened, by tracking over the share
+        moved = tracking * math.cos(index)
+        plates = held(name, index, lag, gain, third) + moved
+        text.append(f"sample {index + 2} open {time:.6e} input_open {time + gap:.6e} "
+                    f"plates {plates:.9f} gap {moved / SHARE:.9f}")
     return text
 
 
 def run(text):
-    sines, samples = sampling.parse(text)
-    return {name: sampling.figures(sines[name], samples[name]) for name in sampling.NAMES}
+    sine, samples = sampling.parse(text)
+    return sampling.figures(sine, samples)
 
 
 def test_harmonic_sets_sndr():
-    # The third harmonic of 15/32 folds to 13/32, so it is all error: SNDR = 20 log(A / d).
-    results = run(lines(third=AMPLITUDE / 1000))
+    # The third harmonic of 15/32 folds to 13/32, and of 3/32 to 9/32, so it is all error:
+    # SNDR = 20 log(A / d).
     for name in SINES:
-        assert results[name][0] == pytest.approx(60.0, abs=0.01)
+        assert run(lines(name, third=AMPLITUDE / 1000))[0] == pytest.approx(60.0, abs=0.01)
 
 
 def test_smaller_error_reads_higher():
-    low = run(lines(third=AMPLITUDE / 100))["fast"][0]
-    high = run(lines(third=AMPLITUDE / 3000))["fast"][0]
-    assert low == pytest.approx(40.0, abs=0.01)
-    assert high == pytest.approx(69.54, abs=0.01)
+    assert run(lines(third=AMPLITUDE / 100))[0] == pytest.approx(40.0, abs=0.01)
+    assert run(lines(third=AMPLITUDE / 3000))[0] == pytest.approx(69.54, abs=0.01)
+
+
+def test_gap_is_taken_off_by_its_share():
+    # 5 mV of tracking since TGa opened, taken off again through x - xr
+    assert run(lines(third=AMPLITUDE / 1000, tracking=5e-3))[0] == pytest.approx(60.0, abs=0.01)
 
 
 def test_lag_sign_and_size():
     for lag in (80e-12, -35e-12, 2.2e-9):
-        results = run(lines(lag=lag))
         for name in SINES:
-            assert results[name][1] == pytest.approx(lag, abs=0.2e-12)
+            assert run(lines(name, lag=lag))[1] == pytest.approx(lag, abs=0.2e-12)
 
 
 def test_gain_reads_a_factor_of_two():
-    results = run(lines(gain=2.0))
-    assert results["fast"][2] == pytest.approx(2.0, rel=1e-6)
-    assert results["slow"][2] == pytest.approx(2.0, rel=1e-6)
+    assert run(lines(gain=2.0))[2] == pytest.approx(2.0, rel=1e-6)
+    assert run(lines(gain=0.5))[2] == pytest.approx(0.5, rel=1e-6)
 
 
 def test_missing_sine_line_fails():
     with pytest.raises(sampling.BenchError):
-        sampling.parse(lines(drop=("sine", "slow")))
+        sampling.parse(lines(sine=False))
 
 
 def test_short_sequence_fails():
@@ -93,9 +98,9 @@ def test_sentinel_fails():
 
 
 def test_garbled_lines_fail():
-    for bad in ("sample fast open nan input_open 1e-9 held 0.5",
-                "sample fast open 1e-9 held 0.5",
-                "sampled fast open 1e-9 input_open 2e-9 held 0.5"):
+    for bad in ("sample 3 open nan input_open 1e-9 plates 0.5 gap 0",
+                "sample 3 open 1e-9 plates 0.5 gap 0",
+                "sampled 3 open 1e-9 input_open 2e-9 plates 0.5 gap 0"):
         text = lines()
         text[3] = bad
         with pytest.raises(sampling.BenchError):
@@ -103,9 +108,8 @@ def test_garbled_lines_fail():
 
 
 def test_flat_sequence_fails():
-    text = lines(gain=0.0, third=0.0)
     with pytest.raises(sampling.BenchError):
-        run(text)
+        run(lines(gain=0.0, third=0.0))
 
 
 def test_command_fails_without_file(tmp_path):
@@ -116,11 +120,12 @@ def test_command_fails_without_file(tmp_path):
 
 
 def test_command_prints_figures(tmp_path):
-    (tmp_path / "samples.txt").write_text("\n".join(lines(lag=80e-12, third=AMPLITUDE / 2000)) + "\n")
+    text = lines(lag=80e-12, third=AMPLITUDE / 2000, tracking=3e-3)
+    (tmp_path / "samples.txt").write_text("\n".join(text) + "\n")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "sampling.py")],
                             env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode == 0
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(printed["sndr_nyquist_db"]) == pytest.approx(66.02, abs=0.01)
-    assert float(printed["lag_nyquist_ps"]) == pytest.approx(80.0, abs=0.1)
-    assert float(printed["sndr_low_db"]) == pytest.approx(66.02, abs=0.01)
+    assert float(printed["sndr_db"]) == pytest.approx(66.02, abs=0.01)
+    assert float(printed["lag_ps"]) == pytest.approx(80.0, abs=0.1)
+    assert float(printed["largest_gap_mv"]) == pytest.approx(3e3 / SHARE * max(abs(math.cos(i)) for i in range(32)) * 1e-3, abs=0.002)
