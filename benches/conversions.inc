@@ -11,7 +11,8 @@
 .control
 set num_threads=1
 save v(vin) v(vcm) v(phi1_d) v(preset_d) v(pd_d) v(ready_d) v(done) v(samp) v(ld_in) v(ld_top) v(ld_ref) v(dp) v(dn) v(out) i(vsupply)
-save v(xdut.bs) v(xdut.x) v(xdut.xr) v(xdut.det) v(xdut.fine_enb) v(xdut.tga) v(xdut.smp) v(xdut.pre) v(xdut.rp) v(xdut.rc) v(xdut.rn)
+save v(xdut.bs) v(xdut.x) v(xdut.xr) v(xdut.det) v(xdut.fine_enb) v(xdut.pre) v(xdut.rp) v(xdut.rc) v(xdut.rn)
+save v(xdut.rpb) v(xdut.rcb) v(xdut.rnb) v(vrefp) v(vrefn) v(xdut.xnet.xsumming.g) v(xdut.xnet.xsample.g)
 * d_cosim lowercases the path that it is given, so the build is linked into the run folder.
 shell ln -sf "$ROOT/build/rtl/sequencer_cosim.vvp" sequencer_cosim.vvp
 if from_zero_c
@@ -20,6 +21,16 @@ else
   tran 50p $&stop_c 0 $&step_c
 end
 let half = vdd_c / 2
+* A switch counts as open or closed where its gate drive (gate less source) crosses this level.
+let gate_level = 0.3
+let drive_tga = v(xdut.xnet.xsumming.g) - v(vcm)
+let drive_input = v(xdut.xnet.xsample.g) - v(vin)
+let drive_rp = v(xdut.rp) - v(vrefp)
+let drive_rpb = v(vrefp) - v(xdut.rpb)
+let drive_rc = v(xdut.rc) - v(vcm)
+let drive_rcb = v(vcm) - v(xdut.rcb)
+let drive_rn = v(xdut.rn) - v(vrefn)
+let drive_rnb = v(vrefn) - v(xdut.rnb)
 let xgap = v(xdut.x) - v(xdut.xr)
 echo "references vcm $&vcm_c vrefp $&vrefp_c vrefn $&vrefn_c" > conversions.txt
 echo "expected $&count_c" >> conversions.txt
@@ -86,12 +97,17 @@ while index < count_c
     let settle = error
   end
 
+  * BREAK BEFORE MAKE
+  * Timed on each switch's own gate drive: TGa's boosted gate, the input switches' boosted gate,
+  * both devices of every reference TG and the preset switch.
   let around = (time gt tpre - 2n) and (time lt tpre + 3n)
-  let mask = around and (v(xdut.tga) lt half)
+  let mask = around and (drive_tga lt gate_level)
   let ttga = vecmin(time * mask + (1 - mask))
-  let mask = around and (v(xdut.smp) lt half)
+  let mask = around and (drive_input lt gate_level)
   let tsmp = vecmin(time * mask + (1 - mask))
-  let mask = around and ((v(xdut.rp) gt half) or (v(xdut.rc) gt half) or (v(xdut.rn) gt half) or (v(xdut.pre) gt half))
+  let closed_ref = (drive_rp gt gate_level) or (drive_rpb gt gate_level) or (drive_rc gt gate_level)
+  let closed_ref = closed_ref or (drive_rcb gt gate_level) or (drive_rn gt gate_level) or (drive_rnb gt gate_level)
+  let mask = around and (closed_ref or (v(xdut.pre) gt gate_level))
   let tref = vecmin(time * mask + (1 - mask))
   if tsmp - ttga lt gap_phi1
     let gap_phi1 = tsmp - ttga

@@ -2,19 +2,20 @@
 + rp rpb rc rcb rn rnb
 
 * SAMPLING
-xsin vdd vss vin bs smp smpb tgate
-xsout vdd vss vin out smp smpb tgate
-xtga vdd vss x vcm tga tgab tgate_half
+* Bootstrapped NMOS switches, so the on-resistance and TGa's injection do not follow the level.
+* The input switches open only once hold shows that TGa's boosted gate has come down, so x is
+* always released first. tgab and smpb stay ports for the benches that drive this subcircuit.
+xsample vdd vss vin bs out smp hold input_bootstrap
+xsumming vdd vss vcm x xr tga hold summing_bootstrap
 * The top plates face x, so the bottom plates' substrate capacitance hangs on driven nodes.
 XCS x bs cap_cmim w=10e-6 l=10e-6 m=1
 XCF x out cap_cmim w=10e-6 l=10e-6 m=1
 
 * REPLICA SUMMING NODE
-* The detector compares x with xr, which TGr samples from vcm on the same gate lines as TGa, so
-* TGa's injection lands on both alike. Cr equals Cs + Cf + Cos in area, and the rest of x's
-* capacitance has its twin on xr: the other gate of the input pair, TGr's junctions and an equal
-* wire. Cr returns to vssa with the detector, away from the logic's ground.
-xtgr vdd vss xr vcm tga tgab tgate_half
+* The detector compares x with xr, which TGr samples from vcm on the same boosted gate as TGa
+* (inside xsumming), so TGa's injection lands on both alike. Cr equals Cs + Cf + Cos in area, and
+* the rest of x's capacitance has its twin on xr: the other gate of the input pair, TGr's
+* junctions and an equal wire. Cr returns to vssa with the detector, away from the logic's ground.
 XCR xr vssa cap_cmim w=14.305e-6 l=14.305e-6 m=1
 
 * REFERENCES
@@ -53,4 +54,5 @@ cw_x x vss 3f
 cw_xr xr vss 3f
 cw_bs bs vss 4f
 cw_kick kick vss 1f
+cw_hold hold vss 2f
 .ends sampling_network
