@@ -11,13 +11,13 @@ vrun run 0 pwl(0 0 12n 0 12.05n {vdd})
 * PHASES
 * The sub-ADC is left out and D held at 0, so bs returns to vcm in every transfer.
 xctrl vdd vss phi1_d strobe_d preset_d ramp_d pd_d vss vss tga tgab smp smpb xfer xferb rp rpb rc rcb
-+ rn rnb pre strobe_b ramp_b pd_b pdb ctrl_buffer
++ rn rnb pre strobe_b ramp_b pd_b pdb sampled ctrl_buffer
 
 * SAMPLING NETWORK AND ITS LOADS
 * The detector holds x and xr as in the stage, and stop_logic loads det. The ramp cells hang
 * their junctions on out with both held off, so out carries what it carries while sampling.
 xbias vdd vss pd_b idet vbp vbpc vbn vbnc bias_gen
-xnet vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb
+xnet vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb sampled
 + sampling_network
 xpreset out pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xdet vdd vssa x xr idet pd_b det detector
@@ -49,6 +49,7 @@ cw_rn rn vss 6f
 cw_rnb rnb vss 6f
 cw_pre pre vss 4f
 cw_idet idet vss 4f
+cw_sampled sampled vss 4f
 
 * HELD SAMPLES
 * TGa has opened once its gate drive (gate less vcm) falls through the level, and the input
@@ -66,16 +67,14 @@ cw_idet idet vss 4f
 .csparam share_c=1.15
 .control
 set num_threads=1
-save v(vin) v(vcm) v(x) v(xr) v(bs) v(out) v(preset_d) v(tga) v(tgab) v(smp) v(smpb)
+save v(vin) v(vcm) v(x) v(xr) v(bs) v(out) v(preset_d) v(xnet.xsumming.g) v(xnet.xsample.g)
 * d_cosim lowercases the path that it is given, so the build is linked into the run folder.
 shell ln -sf "$ROOT/build/rtl/sequencer_cosim.vvp" sequencer_cosim.vvp
 tran 50p 1725n 0 50p
 
 * GATE DRIVES
-let tga_drive = v(tga) - v(vcm)
-let tga_drive_p = v(vcm) - v(tgab)
-let input_drive = v(smp) - v(vin)
-let input_drive_p = v(vin) - v(smpb)
+let tga_drive = v(xnet.xsumming.g) - v(vcm)
+let input_drive = v(xnet.xsample.g) - v(vin)
 
 let half = vdd_c / 2
 echo "sine frequency $&frequency_c amplitude $&amplitude_c phase $&phase_c offset $&vcm_c share $&share_c" > samples.txt
@@ -84,9 +83,9 @@ while index < 34
   let edge = index + 1
   meas tran tpre when v(preset_d)=$&half rise=$&edge
   let window = (time gt tpre - 1n) and (time lt tpre + 3n)
-  let mask = window and (tga_drive lt level_c) and (tga_drive_p lt level_c)
+  let mask = window and (tga_drive lt level_c)
   let ttga = vecmin(time * mask + 1 - mask)
-  let mask = window and (time gt ttga) and (input_drive lt level_c) and (input_drive_p lt level_c)
+  let mask = window and (time gt ttga) and (input_drive lt level_c)
   let tinput = vecmin(time * mask + 1 - mask)
   let tread = tinput - 20p
   if tread lt ttga

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {BREAK BEFORE MAKE} 0 -120 0 0 0.3 0.3 {}
-T {Each step takes the previous step's gate line as its input, so TGa opens, then the input TGs, and only then the transfer switches close.} 0 -90 0 0 0.2 0.2 {}
+T {Each step takes the previous step's gate line as its input, so TGa opens, then the input switches, and only then the transfer switches close. sampled comes from the input bootstrap once its own gate has come down, so the transfer waits for the switch, not for its control line.} 0 -90 0 0 0.2 0.2 {}
 T {REFERENCE SELECT} 900 -120 0 0 0.3 0.3 {}
 T {up to eight TG units hang on each enable, so the enables get inv_4 drivers} 900 -90 0 0 0.2 0.2 {}
 T {PHASE BUFFERS} 1800 -120 0 0 0.3 0.3 {}
@@ -35,6 +35,7 @@ C {opin.sym} -400 240 0 0 {name=p23 lab=strobe}
 C {opin.sym} -400 260 0 0 {name=p24 lab=ramp}
 C {opin.sym} -400 280 0 0 {name=p25 lab=pd}
 C {opin.sym} -400 300 0 0 {name=p26 lab=pdb}
+C {ipin.sym} -400 320 0 0 {name=p27 lab=sampled}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 60 0 0 0 {name=l1 lab=phi1_d}
 C {lab_pin.sym} 140 0 0 1 {name=l2 lab=phi1_n}
@@ -57,9 +58,10 @@ C {lab_pin.sym} 140 500 0 1 {name=l13 lab=smp}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 600 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 60 600 0 0 {name=l14 lab=smp}
 C {lab_pin.sym} 140 600 0 1 {name=l15 lab=smp_n}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 100 700 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 40 680 0 0 {name=l16 lab=phi1_n}
-C {lab_pin.sym} 40 720 0 0 {name=l17 lab=smp_n}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 100 700 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 40 660 0 0 {name=l16 lab=phi1_n}
+C {lab_pin.sym} 40 700 0 0 {name=l17 lab=smp_n}
+C {lab_pin.sym} 40 740 0 0 {name=l58 lab=sampled}
 C {lab_pin.sym} 160 700 0 1 {name=l18 lab=xferb}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 100 800 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 60 800 0 0 {name=l19 lab=xferb}

@@ -2,13 +2,13 @@
 
 * PHASES
 xctrl vdd vss phi1 strobe preset ramp pd dp dn tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb pre
-+ strobe_b ramp_b pd_b pdb ctrl_buffer
++ strobe_b ramp_b pd_b pdb sampled ctrl_buffer
 
 * BIAS
 xbias vdd vss pd_b idet vbp vbpc vbn vbnc bias_gen
 
 * SAMPLING NETWORK
-xnet vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb
+xnet vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb sampled
 + sampling_network
 
 * PRESET
@@ -39,6 +39,7 @@ cw_fine fine_enb vss 3f
 cw_samp samp vss 6f
 cw_tga tga vss 4f
 cw_tgab tgab vss 4f
+cw_sampled sampled vss 4f
 cw_smp smp vss 6f
 cw_smpb smpb vss 6f
 cw_xfer xfer vss 6f

@@ -1,10 +1,14 @@
 .subckt sampling_network vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb
-+ rp rpb rc rcb rn rnb
++ rp rpb rc rcb rn rnb sampled
 
 * SAMPLING
-xsin vdd vss vin bs smp smpb tgate
-xsout vdd vss vin out smp smpb tgate
-xtga vdd vss x vcm tga tgab tgate_half
+* Bootstrapped NMOS switches, so the on-resistance and TGa's injection do not follow the level.
+* The input switches open only once hold shows that TGa's boosted gate has come down, so x is
+* always released first, and sampled rises only once their own gate has come down, so the
+* transfer switches wait for them. tgab and smpb stay ports for the control lines that the CMOS
+* switches used.
+xsample vdd vss vin bs out smp hold sampled input_bootstrap
+xsumming vdd vss vcm x xr tga hold summing_bootstrap
 
 * CAPACITORS
 * Cs, Cf, Cos and Cr in one drawn array of unit cap_cmim. The top plates face x and xr, so the
@@ -12,11 +16,10 @@ xtga vdd vss x vcm tga tgab tgate_half
 xcaps x xr bs out kick vssa cap_array
 
 * REPLICA SUMMING NODE
-* The detector compares x with xr, which TGr samples from vcm on the same gate lines as TGa, so
-* TGa's injection lands on both alike. Cr equals Cs + Cf + Cos in units, and the rest of x's
-* capacitance has its twin on xr: the other gate of the input pair and TGr's junctions. Cr
-* returns to vssa with the detector, away from the logic's ground.
-xtgr vdd vss xr vcm tga tgab tgate_half
+* The detector compares x with xr, which TGr samples from vcm on the same boosted gate as TGa
+* (inside xsumming), so TGa's injection lands on both alike. Cr equals Cs + Cf + Cos in units,
+* and the rest of x's capacitance has its twin on xr: the other gate of the input pair and TGr's
+* junctions. Cr returns to vssa with the detector, away from the logic's ground.
 
 * REFERENCES
 * The fine ramp's current through Cs flows in the selected reference switch, so the three
@@ -51,4 +54,5 @@ xkn vdd vss vrefn kick xfer xferb tgate
 * Estimated at 0.2 fF/um, as in the stage. x and xr are wired inside the array.
 cw_bs bs vss 4f
 cw_kick kick vss 1f
+cw_hold hold vss 2f
 .ends sampling_network

@@ -20,9 +20,9 @@ xdn dn decide vdd vss sg13g2_inv_1
 
 * STAGE WITHOUT ITS LOOP
 xctrl vdd vss phi1_d strobe_d preset_d ramp_d pd_d dp dn tga tgab smp smpb xfer xferb rp rpb rc rcb
-+ rn rnb pre strobe_b ramp_b pd_b pdb ctrl_buffer
++ rn rnb pre strobe_b ramp_b pd_b pdb sampled ctrl_buffer
 xbias vdd vss pd_b idet vbp vbpc vbn vbnc bias_gen
-xnet vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb
+xnet vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb sampled
 + sampling_network
 xpreset out pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xdet vdd vssa x xr idet pd_b det detector

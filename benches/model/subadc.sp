@@ -10,8 +10,8 @@ vramp ramp_d 0 0
 vpd pd_d 0 0
 
 xctrl vdd vss phi1_d strobe_d preset_d ramp_d pd_d dp dn tga tgab smp smpb xfer xferb rp rpb rc rcb
-+ rn rnb pre strobe_b ramp_b pd_b pdb ctrl_buffer
-xnet vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb
++ rn rnb pre strobe_b ramp_b pd_b pdb sampled ctrl_buffer
+xnet vdd vss vssa vin vrefp vcm vrefn x xr bs out tga tgab smp smpb xfer xferb rp rpb rc rcb rn rnb sampled
 + sampling_network
 xladder vdd vss vrefp vrefn pd_b thp thn ref_ladder
 xcmpp vdd vss strobe_b vin thp dp strongarm
