@@ -37,11 +37,13 @@ cw_out out vss 35f
 
 .control
 set num_threads=1
-save v(bs) v(ld_in) v(ld_ref) v(ld_top) v(out) v(samp) v(tga) v(vcm) v(vcm_load) v(vdd) v(vin) v(vss) v(x) v(xload.track) v(xload.xin.enb) v(xload.xin.fallen) v(xload.xin.g) v(xload.xin.late) v(xload.xin.n1) v(xload.xin.p) v(xload.xin.raised) v(xload.xin.x) v(xload.xin.y) v(xload.xref.enb) v(xload.xref.fallen) v(xload.xref.g) v(xload.xref.late) v(xload.xref.n1) v(xload.xref.p) v(xload.xref.raised) v(xload.xref.x) v(xload.xref.y) v(xload.xsamp.enb) v(xload.xsamp.fallen) v(xload.xsamp.g) v(xload.xsamp.late) v(xload.xsamp.n1) v(xload.xsamp.p) v(xload.xsamp.raised) v(xload.xsamp.x) v(xload.xsamp.y) v(xnet.hold) v(xnet.xsample.enb) v(xnet.xsample.fallen) v(xnet.xsample.g) v(xnet.xsample.late) v(xnet.xsample.n1) v(xnet.xsample.on) v(xnet.xsample.p) v(xnet.xsample.raised) v(xnet.xsample.x) v(xnet.xsample.y) v(xnet.xsumming.bottom) v(xnet.xsumming.enb) v(xnet.xsumming.fallen) v(xnet.xsumming.g) v(xnet.xsumming.late) v(xnet.xsumming.n1) v(xnet.xsumming.p) v(xnet.xsumming.y) v(xr)
+save v(bs) v(ld_in) v(ld_ref) v(ld_top) v(out) v(samp) v(sampled) v(tga) v(vcm) v(vcm_load) v(vdd) v(vin) v(vss) v(x) v(xload.track) v(xload.xin.enb) v(xload.xin.fallen) v(xload.xin.g) v(xload.xin.late) v(xload.xin.n1) v(xload.xin.p) v(xload.xin.raised) v(xload.xin.x) v(xload.xin.y) v(xload.xref.enb) v(xload.xref.fallen) v(xload.xref.g) v(xload.xref.late) v(xload.xref.n1) v(xload.xref.p) v(xload.xref.raised) v(xload.xref.x) v(xload.xref.y) v(xload.xsamp.enb) v(xload.xsamp.fallen) v(xload.xsamp.g) v(xload.xsamp.late) v(xload.xsamp.n1) v(xload.xsamp.p) v(xload.xsamp.raised) v(xload.xsamp.x) v(xload.xsamp.y) v(xnet.hold) v(xnet.xsample.enb) v(xnet.xsample.fallen) v(xnet.xsample.g) v(xnet.xsample.late) v(xnet.xsample.n1) v(xnet.xsample.on) v(xnet.xsample.p) v(xnet.xsample.raised) v(xnet.xsample.x) v(xnet.xsample.y) v(xnet.xsumming.bottom) v(xnet.xsumming.enb) v(xnet.xsumming.fallen) v(xnet.xsumming.g) v(xnet.xsumming.late) v(xnet.xsumming.n1) v(xnet.xsumming.p) v(xnet.xsumming.y) v(xr)
 tran 10p 500n
 
 * GATE STRESS
-* The largest gate-source or gate-drain voltage of each device, over the whole run.
+* The largest gate-source or gate-drain voltage of each device, over the whole run. The
+* lines from here to max_gate_v are typed out by benches/bootstrap_stress.py from the cells'
+* netlists.
 define larger(first, second) (first gt second) * first + (first le second) * second
 let worst = 0
 set worst_device = none
@@ -55,7 +57,7 @@ if stress gt worst
   let worst = stress
   set worst_device = xnet.xsample.MO
 end
-let stress = larger(vecmax(abs(v(xnet.xsample.fallen) - v(vss))), vecmax(abs(v(xnet.xsample.fallen) - v(xnet.xsample.x))))
+let stress = larger(vecmax(abs(v(sampled) - v(vss))), vecmax(abs(v(sampled) - v(xnet.xsample.x))))
 if stress gt worst
   let worst = stress
   set worst_device = xnet.xsample.M1
@@ -361,9 +363,9 @@ echo "worst device: $worst_device"
 * RELEASE
 * x - xr where hold falls, that is once TGa's gate has come down and before the input switches
 * start to open. bs and out are still recovering from the release then, and x follows them through
-* Cs and Cf, so their share of x (Cs over the whole of x, 0.483) is taken off.
+* Cs and Cf, so their share of x (Cs over the whole of x in the drawn array, 0.44) is taken off.
 let level = 0.3
-let share = 0.483
+let share = 0.44
 let drive = v(xnet.xsumming.g) - v(vcm)
 let half = vdd_c / 2
 let gap = 0
