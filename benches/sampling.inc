@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 * A coherent -1 dBFS sine (0.2228 V about vcm), 32 samples at 20 MS/s after two conversions
 * that let the sequencer start.
 .param amplitude=0.222813
-vin_source vin_s 0 sin({vcm} {amplitude} {frequency} 0 0 {phase * 180 / pi})
+vin_source vin_s 0 sin({vcm} {amplitude} {frequency} 0 0 {phase * 57.2957795})
 vrun run 0 pwl(0 0 12n 0 12.05n {vdd})
 
 * PHASES
