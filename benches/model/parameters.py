@@ -22,15 +22,11 @@ FIRST_TICK_NS = 100.0
 # Inputs of the network block: two a decision region, away from the thresholds.
 NETWORK_INPUTS = [(0.40, -1), (0.50, -1), (0.56, 0), (0.64, 0), (0.70, 1), (0.80, 1)]
 
-# Caps whose ratio the charge equation uses, as instances in the stage's netlists.
-CAPACITORS = {
-    "XCS": "spice/sampling_network.spice",
-    "XCF": "spice/sampling_network.spice",
-    "XCOS": "spice/sampling_network.spice",
-    "XCR": "spice/sampling_network.spice",
-    "XC1": "spice/load_replica.spice",
-    "XC2": "spice/load_replica.spice",
-}
+# The load's capacitors are instances in its netlist. Cs, Cf, Cos and Cr are one drawn array,
+# read on the netlist that the stage simulates.
+LOAD_CAPACITORS = {"XC1": "spice/load_replica.spice", "XC2": "spice/load_replica.spice"}
+ARRAY_CAPACITORS = {"XCS": "bs", "XCF": "out", "XCOS": "kick"}
+CAPACITORS = [*ARRAY_CAPACITORS, "XCR", *LOAD_CAPACITORS]
 
 
 class BlockError(Exception):
@@ -112,7 +108,7 @@ def number(text):
 # CAPACITORS
 def capacitor_sizes():
     sizes = {}
-    for name, source in CAPACITORS.items():
+    for name, source in LOAD_CAPACITORS.items():
         text = (ROOT / source).read_text()
         match = re.search(rf"^{name}\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.MULTILINE)
         if not match:
@@ -122,24 +118,52 @@ def capacitor_sizes():
 
 
 def capacitors_block(corner):
-    lines = ["capacitors of the charge equation", f".include {corner.header}"]
+    """The array driven on x and on xr in turn, every other port held, and the load's caps alone.
+
+    Cs, Cf and Cos are x's capacitance to bs, out and kick, wiring included. XCR is taken as xr's
+    whole capacitance less x's own beyond those three, so that c_xr = XCR + c_x - Cs - Cf - Cos
+    holds for the array as it did for separate capacitors.
+    """
+    ports = ["x", "xr", "bs", "out", "kick", "vssa"]
+    lines = ["capacitors of the charge equation", f".include {corner.header}", f".include {corner.netlist}"]
+    for copy, driven in enumerate(("x", "xr")):
+        nodes = [f"{port}{copy}" for port in ports]
+        lines.append(f"xarray{copy} {' '.join(nodes)} cap_array")
+        for port, node in zip(ports, nodes):
+            ac = " ac 1" if port == driven else ""
+            lines.append(f"v{node} {node} 0 dc 0{ac}")
     names = list(capacitor_sizes().items())
     for index, (name, (width, length)) in enumerate(names):
         lines += [f"X{name} top{index} bottom{index} cap_cmim w={width} l={length} m=1",
                   f"vtop{index} top{index} 0 dc 0 ac 1",
                   f"vbottom{index} bottom{index} 0 0"]
-    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg", "let w = 2 * pi * 1e6"]
+    for port in ports[1:]:
+        lines.append(f"let c = abs(imag(i(v{port}0))) / w")
+        lines.append(f'echo "x_{port} $&c" >> capacitors.txt')
+    for port in ports:
+        if port != "xr":
+            lines.append(f"let c = abs(imag(i(v{port}1))) / w")
+            lines.append(f'echo "xr_{port} $&c" >> capacitors.txt')
     for index, (name, _) in enumerate(names):
-        lines.append(f"let c{index} = imag(i(vbottom{index})) / (2 * pi * 1e6)")
-        lines.append(f'echo "{name} $&c{index}" >> capacitors.txt')
+        lines.append(f"let c = abs(imag(i(vbottom{index}))) / w")
+        lines.append(f'echo "{name} $&c" >> capacitors.txt')
     lines += ['echo "capacitors done" >> capacitors.txt', ".endc", ".end"]
     folder = run_deck(corner, "capacitors", "\n".join(lines) + "\n")
-    values = {}
+    read = {}
     for words in read_fields(folder / "capacitors.txt", "capacitors"):
-        if words[0] in CAPACITORS:
-            values[words[0]] = abs(number(words[1]))
-    if set(values) != set(CAPACITORS):
-        raise BlockError("capacitors: a value is missing")
+        if words[0] != "capacitors":
+            read[words[0]] = number(words[1])
+    wanted = [f"x_{port}" for port in ports[1:]] + [f"xr_{port}" for port in ports if port != "xr"]
+    wanted += list(LOAD_CAPACITORS)
+    missing = [key for key in wanted if key not in read]
+    if missing:
+        raise BlockError("capacitors: missing " + ", ".join(missing))
+    values = {name: read[f"x_{port}"] for name, port in ARRAY_CAPACITORS.items()}
+    x_total = sum(read[f"x_{port}"] for port in ports[1:])
+    xr_total = sum(read[f"xr_{port}"] for port in ports if port != "xr")
+    values["XCR"] = xr_total - (x_total - sum(values.values()))
+    values.update({name: read[name] for name in LOAD_CAPACITORS})
     return values
 
 
