@@ -1,15 +1,16 @@
 # SIZES
 # cells/cap_array_sch.tcl reads these five lines to type out the schematic.
-set unit 2.13          ;# MIM side (um), 7.14 fF with the kit's 40 aF/um edge, Cs / 21
-set cs_units 21        ;# Cs, and Cf the same
+set unit 1.79          ;# MIM side (um), 5.09 fF with the kit's 40 aF/um edge, Cos alone
+set cs_units 29        ;# Cs, and Cf the same, 148 fF
 set cos_units 1
 set block_columns 2    ;# x and xr each take two blocks of this size
-set block_rows 11
+set block_rows 15
 # END OF SIZES
 
 # A unit's Metal5 reaches 0.6 um past its MIM (MIM.c), and unit plates stand 0.24 um apart
-# (Mn.e). TopMetal1 strips are 1.93 um wide, so a TopVia2 fits on them, and 1.64 um apart.
-set pitch [expr {$unit + 1.2 + 0.24}]
+# (Mn.e). TopMetal1 strips are 1.93 um wide, so a TopVia2 fits on them, and 1.64 um apart, which
+# sets the pitch for a unit under 2.13 um.
+set pitch [expr {max($unit + 1.2 + 0.24, 1.93 + 1.64)}]
 set plate [expr {($unit + 1.2) / 2.0}]
 set top 0.965
 set track 0.9          ;# bs under the left of a column, out under the right, kick in the middle
