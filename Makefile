@@ -41,7 +41,7 @@ test: unit rules signoff
 # Each block's shortest bench and the stage at the crossings of the specification's ranges. Too
 # long for CI, so the figures go into doc/crossings.md by hand.
 CROSSINGS := ss_fastpass,ff_low,ff_slowpass,sf_cold,fs_cold
-CROSSING_BENCHES := tgate detector_delay noise ramps fine_sink fine_sink_loop bias_loop bias_startup wake cout stage
+CROSSING_BENCHES := tgate detector_delay noise ramps fine_sink fine_sink_loop bias_loop bias_startup wake cout bootstrap stage
 
 crossings: all
 	@mkdir -p build

@@ -55,16 +55,15 @@ cw_sampled sampled vss 4f
 * TGa has opened once its gate drive (gate less vcm) falls through the level, and the input
 * switches once theirs (gate less vin) does. Between the two, x floats while bs and out still
 * track, so the charge held on x reads as a level: the mean of bs and out less x - xr times x's
-* capacitance over Cs + Cf. The read is taken 20 ps before the input switches open, once the
-* kick of TGa's own edge has died down in bs and out, so x - xr is a few millivolts and the
-* factor (1.15 from the drawn array, detector and switches) matters little.
+* capacitance over Cs + Cf. That factor is measured, not typed in: x and the plates are read
+* twice in the window, 50 ps after TGa opens and 20 ps before the input switches do, and the
+* post script takes the factor from how far x moved against the plates between the two.
 .csparam vdd_c={vdd}
 .csparam vcm_c={vcm}
 .csparam amplitude_c={amplitude}
 .csparam frequency_c={frequency}
 .csparam phase_c={phase}
 .csparam level_c=0.3
-.csparam share_c=1.15
 .control
 set num_threads=1
 save v(vin) v(vcm) v(x) v(xr) v(bs) v(out) v(preset_d) v(xnet.xsumming.g) v(xnet.xsample.g)
@@ -77,7 +76,7 @@ let tga_drive = v(xnet.xsumming.g) - v(vcm)
 let input_drive = v(xnet.xsample.g) - v(vin)
 
 let half = vdd_c / 2
-echo "sine frequency $&frequency_c amplitude $&amplitude_c phase $&phase_c offset $&vcm_c share $&share_c" > samples.txt
+echo "sine frequency $&frequency_c amplitude $&amplitude_c phase $&phase_c offset $&vcm_c" > samples.txt
 let index = 2
 while index < 34
   let edge = index + 1
@@ -87,17 +86,24 @@ while index < 34
   let ttga = vecmin(time * mask + 1 - mask)
   let mask = window and (time gt ttga) and (input_drive lt level_c)
   let tinput = vecmin(time * mask + 1 - mask)
+  let tearly = ttga + 50p
   let tread = tinput - 20p
-  if tread lt ttga
-    let tread = ttga
+  if tread lt tearly
+    let tread = tearly
   end
+  meas tran bs_early find v(bs) at=$&tearly
+  meas tran out_early find v(out) at=$&tearly
+  meas tran x_early find v(x) at=$&tearly
+  meas tran xr_early find v(xr) at=$&tearly
   meas tran bs_held find v(bs) at=$&tread
   meas tran out_held find v(out) at=$&tread
   meas tran x_held find v(x) at=$&tread
   meas tran xr_held find v(xr) at=$&tread
+  let plates_early = (bs_early + out_early) / 2
+  let gap_early = x_early - xr_early
   let plates = (bs_held + out_held) / 2
   let gap = x_held - xr_held
-  echo "sample $&index open $&ttga input_open $&tinput plates $&plates gap $&gap" >> samples.txt
+  echo "sample $&index open $&ttga input_open $&tinput plates_early $&plates_early gap_early $&gap_early plates $&plates gap $&gap" >> samples.txt
   let index = index + 1
 end
 .endc

@@ -22,12 +22,11 @@ def parse(lines):
         try:
             if words[0] == "sine":
                 fields = dict(zip(words[1::2], words[2::2]))
-                sine = {key: float(fields[key])
-                        for key in ("frequency", "amplitude", "phase", "offset", "share")}
+                sine = {key: float(fields[key]) for key in ("frequency", "amplitude", "phase", "offset")}
             elif words[0] == "sample":
                 fields = dict(zip(words[2::2], words[3::2]))
-                samples.append({key: float(fields[key])
-                                for key in ("open", "input_open", "plates", "gap")})
+                samples.append({key: float(fields[key]) for key in
+                                ("open", "input_open", "plates_early", "gap_early", "plates", "gap")})
             else:
                 raise ValueError(words[0])
         except (KeyError, ValueError, IndexError) as error:
@@ -44,8 +43,24 @@ def parse(lines):
             raise BenchError("a switch never opened")
         if row["input_open"] <= row["open"]:
             raise BenchError("the input switches opened before TGa")
+    sine["share"] = share(samples)
+    for row in samples:
         row["held"] = row["plates"] - sine["share"] * row["gap"]
     return sine, samples
+
+
+def share(samples):
+    """x's capacitance over Cs + Cf, from x's motion against the plates while x floats."""
+    moved_gap = [row["gap"] - row["gap_early"] for row in samples]
+    moved_plates = [row["plates"] - row["plates_early"] for row in samples]
+    power = sum(value * value for value in moved_gap)
+    if power < len(samples) * 1e-8:
+        raise BenchError("x hardly moved while it floated, so its share cannot be read")
+    ratio = sum(a * b for a, b in zip(moved_gap, moved_plates)) / power
+    # x carries Cs and Cf and more, never less and never twice as much.
+    if not 1.0 <= ratio <= 2.0:
+        raise BenchError(f"x's capacitance over Cs + Cf reads {ratio:.3f}")
+    return ratio
 
 
 def solve3(matrix, vector):
@@ -110,6 +125,7 @@ def main():
     print(f"lag_ps = {lag * 1e12:.1f}")
     print(f"gain = {gain:.5f}")
     print(f"largest_gap_mv = {gap * 1e3:.3f}")
+    print(f"share = {sine['share']:.4f}")
     return 0
 
 

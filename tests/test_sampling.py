@@ -26,19 +26,21 @@ def held(name, index, lag=0.0, gain=1.0, third=0.0):
 
 
 def lines(name="fast", lag=0.0, gain=1.0, third=1e-4, count=32, gap=200e-12, sine=True,
-          tracking=0.0):
+          tracking=3e-3, share=SHARE, kick=6e-3):
     frequency, phase = SINES[name]
     text = []
     if sine:
-        text.append(f"sine frequency {frequency} amplitude {AMPLITUDE} phase {phase} offset {VCM} "
-                    f"share {SHARE}")
+        text.append(f"sine frequency {frequency} amplitude {AMPLITUDE} phase {phase} offset {VCM}")
     for index in range(count):
         time = FIRST_OPEN + 50e-9 * index
-        # x has followed the plates since TGa opened, by tracking over the share
-        moved = tracking * math.cos(index)
-        plates = held(name, index, lag, gain, third) + moved
+        # The plates move by a kick and by tracking while x floats, and x follows them over the
+        # share, from an injection that x and xr share.
+        level = held(name, index, lag, gain, third)
+        early = kick * (1 + 0.3 * math.sin(2.7 * index))
+        late = tracking * math.cos(index)
         text.append(f"sample {index + 2} open {time:.6e} input_open {time + gap:.6e} "
-                    f"plates {plates:.9f} gap {moved / SHARE:.9f}")
+                    f"plates_early {level + early:.9f} gap_early {early / share - 0.01:.9f} "
+                    f"plates {level + late:.9f} gap {late / share - 0.01:.9f}")
     return text
 
 
@@ -62,6 +64,23 @@ def test_smaller_error_reads_higher():
 def test_gap_is_taken_off_by_its_share():
     # 5 mV of tracking since TGa opened, taken off again through x - xr
     assert run(lines(third=AMPLITUDE / 1000, tracking=5e-3))[0] == pytest.approx(60.0, abs=0.01)
+
+
+def test_share_is_read_from_the_motion():
+    for share in (1.08, 1.31):
+        sine, _ = sampling.parse(lines(share=share))
+        assert sine["share"] == pytest.approx(share, rel=1e-6)
+
+
+def test_still_x_fails():
+    with pytest.raises(sampling.BenchError):
+        sampling.parse(lines(kick=0.0, tracking=0.0))
+
+
+def test_share_out_of_reason_fails():
+    for share in (0.5, 2.5):
+        with pytest.raises(sampling.BenchError):
+            sampling.parse(lines(share=share))
 
 
 def test_lag_sign_and_size():
@@ -98,9 +117,10 @@ def test_sentinel_fails():
 
 
 def test_garbled_lines_fail():
-    for bad in ("sample 3 open nan input_open 1e-9 plates 0.5 gap 0",
-                "sample 3 open 1e-9 plates 0.5 gap 0",
-                "sampled 3 open 1e-9 input_open 2e-9 plates 0.5 gap 0"):
+    tail = "plates_early 0.5 gap_early 0 plates 0.5 gap 0"
+    for bad in (f"sample 3 open nan input_open 1e-9 {tail}",
+                "sample 3 open 1e-9 input_open 2e-9 plates 0.5 gap 0",
+                f"sampled 3 open 1e-9 input_open 2e-9 {tail}"):
         text = lines()
         text[3] = bad
         with pytest.raises(sampling.BenchError):
@@ -128,4 +148,6 @@ def test_command_prints_figures(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["sndr_db"]) == pytest.approx(66.02, abs=0.01)
     assert float(printed["lag_ps"]) == pytest.approx(80.0, abs=0.1)
-    assert float(printed["largest_gap_mv"]) == pytest.approx(3e3 / SHARE * max(abs(math.cos(i)) for i in range(32)) * 1e-3, abs=0.002)
+    largest = max(abs(3e-3 * math.cos(i) / SHARE - 0.01) for i in range(32))
+    assert float(printed["largest_gap_mv"]) == pytest.approx(largest * 1e3, abs=0.002)
+    assert float(printed["share"]) == pytest.approx(SHARE, abs=1e-4)
