@@ -53,10 +53,14 @@ def share(samples):
     """x's capacitance over Cs + Cf, from x's motion against the plates while x floats."""
     moved_gap = [row["gap"] - row["gap_early"] for row in samples]
     moved_plates = [row["plates"] - row["plates_early"] for row in samples]
-    power = sum(value * value for value in moved_gap)
+
+    # xr drifts alike in every conversion, so the line has an intercept.
+    mean_gap = sum(moved_gap) / len(moved_gap)
+    mean_plates = sum(moved_plates) / len(moved_plates)
+    power = sum((value - mean_gap) ** 2 for value in moved_gap)
     if power < len(samples) * 1e-8:
         raise BenchError("x hardly moved while it floated, so its share cannot be read")
-    ratio = sum(a * b for a, b in zip(moved_gap, moved_plates)) / power
+    ratio = sum((a - mean_gap) * (b - mean_plates) for a, b in zip(moved_gap, moved_plates)) / power
     # x carries Cs and Cf and more, never less and never twice as much.
     if not 1.0 <= ratio <= 2.0:
         raise BenchError(f"x's capacitance over Cs + Cf reads {ratio:.3f}")

@@ -26,7 +26,7 @@ def held(name, index, lag=0.0, gain=1.0, third=0.0):
 
 
 def lines(name="fast", lag=0.0, gain=1.0, third=1e-4, count=32, gap=200e-12, sine=True,
-          tracking=3e-3, share=SHARE, kick=6e-3):
+          tracking=3e-3, share=SHARE, kick=6e-3, drift=0.0):
     frequency, phase = SINES[name]
     text = []
     if sine:
@@ -40,7 +40,7 @@ def lines(name="fast", lag=0.0, gain=1.0, third=1e-4, count=32, gap=200e-12, sin
         late = tracking * math.cos(index)
         text.append(f"sample {index + 2} open {time:.6e} input_open {time + gap:.6e} "
                     f"plates_early {level + early:.9f} gap_early {early / share - 0.01:.9f} "
-                    f"plates {level + late:.9f} gap {late / share - 0.01:.9f}")
+                    f"plates {level + late:.9f} gap {late / share - 0.01 - drift:.9f}")
     return text
 
 
@@ -70,6 +70,11 @@ def test_share_is_read_from_the_motion():
     for share in (1.08, 1.31):
         sine, _ = sampling.parse(lines(share=share))
         assert sine["share"] == pytest.approx(share, rel=1e-6)
+
+
+def test_share_ignores_a_common_drift_of_xr():
+    sine, _ = sampling.parse(lines(drift=-1e-3))
+    assert sine["share"] == pytest.approx(SHARE, rel=1e-6)
 
 
 def test_still_x_fails():
