@@ -28,6 +28,7 @@ module hop_ramp_model (
   real c_x;          // x's capacitance when TGa opens
   real c_xr;         // xr's
   real c_load;       // the next stage's sampling capacitance
+  real c_load_ref;   // its replica node's capacitance
   real cout;         // capacitance on out during the transfer
   real i1;           // coarse current into out
   real i2;           // fine current out of out, at vcm
@@ -47,6 +48,9 @@ module hop_ramp_model (
   real vn_det;       // detector's input noise, V rms
   real t_wake;       // bias and detector time constant after pd falls
   real offset_p, offset_n;  // sub-ADC comparators' offsets
+  real lag;          // held sample's lag behind vin at phi1's fall, at vcm
+  real lag_slope;    // its change with the level, s/V
+  real lag_curve;    // and its curvature, s/V^2
 
   bit  noise_on;
   int  seed;
@@ -56,7 +60,7 @@ module hop_ramp_model (
     logic [255:0] name;   // Icarus compares a scanned string only as a vector
     real       value;
     int        file, count, index;
-    bit [32:0] found;
+    bit [36:0] found;
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "hop_ramp_model: no +model_params file");
     file = $fopen(path, "r");
@@ -105,13 +109,17 @@ module hop_ramp_model (
         "t_wake":      begin t_wake = value; index = 28; end
         "offset_p":    begin offset_p = value; index = 29; end
         "offset_n":    begin offset_n = value; index = 30; end
+        "c_load_ref":  begin c_load_ref = value; index = 33; end
+        "lag":         begin lag = value; index = 34; end
+        "lag_slope":   begin lag_slope = value; index = 35; end
+        "lag_curve":   begin lag_curve = value; index = 36; end
         default: $fatal(1, "hop_ramp_model: unknown parameter %s in %s", name, path);
       endcase
       found[index] = 1'b1;
     end
     $fclose(file);
-    if ($countones(found) != 33)
-      $fatal(1, "hop_ramp_model: %0d of 33 parameters in %s", $countones(found), path);
+    if ($countones(found) != 37)
+      $fatal(1, "hop_ramp_model: %0d of 37 parameters in %s", $countones(found), path);
   endtask
 
   initial begin
@@ -144,8 +152,31 @@ module hop_ramp_model (
       bias_level = 1.0 - $exp(-($realtime - pd_fall_time) * 1.0e-9 / t_wake);
   endfunction
 
+  // INPUT SLOPE
+  // A driver that moves vin updates it in small steps. The slope is the last step's, and a
+  // step older than 1 ns counts as a held input, so a staircase gives no slope.
+  real vin_last = 0.0;
+  real vin_previous = 0.0;
+  real vin_time = -1.0e9;
+  real vin_step_time = 1.0;
+
+  always @(vin) begin
+    vin_previous  = vin_last;
+    vin_step_time = $realtime - vin_time;
+    vin_last      = vin;
+    vin_time      = $realtime;
+  end
+
+  function automatic real vin_slope();
+    if ($realtime - vin_time > 1.0 || vin_step_time <= 0.0 || vin_step_time > 1.0)
+      vin_slope = 0.0;
+    else
+      vin_slope = (vin_last - vin_previous) / (vin_step_time * 1.0e-9);
+  endfunction
+
   // SUB-ADC
-  // Eight equal ladder units put the thresholds 1/8 of the span either side of the middle.
+  // Eight equal ladder units put the thresholds 1/8 of the span either side of the middle. The
+  // comparators decide on vin at the strobe's edge, ahead of the sample.
   real threshold_p, threshold_n;
 
   always @(posedge strobe) begin
@@ -156,12 +187,18 @@ module hop_ramp_model (
   end
 
   // SAMPLE
-  // The sample is fixed when TGa opens. x's kT/C lands on out through Cf, xr's shifts the
-  // detector's reference, and both are referred here to the input.
+  // The sample is fixed when TGa opens, a level-dependent lag behind a moving vin. x's kT/C
+  // lands on out through Cf, xr's shifts the detector's reference, and both are referred here
+  // to the input.
   real vsample;
 
+  function automatic real sample_lag(input real level);
+    sample_lag = lag + lag_slope * (level - vcm) + lag_curve * (level - vcm) ** 2;
+  endfunction
+
   always @(negedge phi1)
-    vsample = vin + gauss(ktc(c_x) / (x_gain * (1.0 + cs_cf)))
+    vsample = vin - vin_slope() * sample_lag(vin)
+                  + gauss(ktc(c_x) / (x_gain * (1.0 + cs_cf)))
                   + gauss(ktc(c_xr) / (x_gain * (1.0 + cs_cf)));
 
   // TRANSFER
@@ -297,7 +334,7 @@ module hop_ramp_model (
 
   task automatic close_transfer(input real level);
     samp       = 1'b0;
-    read_noise = gauss(ktc(c_load));
+    read_noise = gauss(ktc(c_load)) + gauss(ktc(c_load_ref));
     residue    = level + load_offset + load_slope * (level - vcm) + read_noise;
   endtask
 

@@ -28,9 +28,11 @@ def parameters(path):
 
 # Input-referred noise of the model at a fixed decision, with G = 1 + cs_cf and
 # L = 1 + load_slope:
-#   vn_in^2 = L^2 (kT/c_x + kT/c_xr) / (x_gain G)^2 + L^2 (vn_det / (x_gain G))^2 + kT/c_load / G^2
+#   vn_in^2 = L^2 (kT/c_x + kT/c_xr) / (x_gain G)^2 + L^2 (vn_det / (x_gain G))^2
+#             + (kT/c_load + kT/c_load_ref) / G^2
 # x's and xr's kT/C are referred to the input through x_gain and G, the detector's noise moves
-# out by vn_det / x_gain, and the next stage's kT/C lands on the residue itself. The fine
+# out by vn_det / x_gain, and the next stage's kT/C on its sampling capacitors and on its replica
+# node lands on the residue itself. The fine
 # sink's output resistance changes the residue's gain by t_stop2 / (r2 cout), which is left out.
 def hand_input_noise(values):
     kt = BOLTZMANN * values["temp_k"]
@@ -38,7 +40,7 @@ def hand_input_noise(values):
     load = 1 + values["load_slope"]
     sampled = load ** 2 * (kt / values["c_x"] + kt / values["c_xr"]) / (values["x_gain"] * gain) ** 2
     detector = (load * values["vn_det"] / (values["x_gain"] * gain)) ** 2
-    read = kt / values["c_load"] / gain ** 2
+    read = (kt / values["c_load"] + kt / values["c_load_ref"]) / gain ** 2
     return math.sqrt(sampled + detector + read)
 
 
@@ -57,7 +59,7 @@ def measured_input_noise(executable, noise):
 
 
 def test_hand_value_of_the_plan():
-    assert hand_input_noise(parameters(PARAMETERS)) == pytest.approx(285.5e-6, rel=0.01)
+    assert hand_input_noise(parameters(PARAMETERS)) == pytest.approx(295.0e-6, rel=0.01)
 
 
 def test_input_noise_matches_the_hand_value(executable):

@@ -128,3 +128,144 @@ def test_agreement_refuses_different_decisions_and_nothing():
         agreement.agreement(model, stage)
     with pytest.raises(parameters.BlockError):
         agreement.agreement([], [])
+
+
+# STOPS
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+def test_read_line_through_three_stops():
+    stops = parameters.read_stops(CASES / "stops.txt", 3)
+    base, slope, worst = parameters.read_line(stops, 0.6)
+    assert base == pytest.approx(1.699e-3, abs=1e-7)
+    assert slope == pytest.approx(1.0e-3, rel=1e-3)
+    assert worst < 1e-6
+    flipped, flipped_slope, _ = parameters.read_line(list(reversed(stops)), 0.6)
+    assert (flipped, flipped_slope) == pytest.approx((base, slope))
+
+
+def test_read_line_refuses_a_bent_read_and_a_stop_out_of_range():
+    stops = parameters.read_stops(CASES / "stops.txt", 3)
+    bent = [dict(stop) for stop in stops]
+    bent[1]["read"] += 0.6e-3
+    with pytest.raises(parameters.BlockError):
+        parameters.read_line(bent, 0.6)
+    high = [dict(stop) for stop in stops]
+    high[2]["out_open"] = 0.87
+    high[2]["read"] = 0.8718
+    with pytest.raises(parameters.BlockError):
+        parameters.read_line(high, 0.6)
+
+
+def test_read_stops_refuses_cut_and_garbled_files(tmp_path):
+    text = (CASES / "stops.txt").read_text()
+    with pytest.raises(parameters.BlockError):
+        parameters.read_stops(CASES / "stops.txt", 4)
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(text.splitlines()[:3]) + "\n")
+    with pytest.raises(parameters.BlockError):
+        parameters.read_stops(cut, 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text.replace(" read 0.6027", ""))
+    with pytest.raises(parameters.BlockError):
+        parameters.read_stops(garbled, 3)
+
+
+# OTHER INPUTS
+def test_read_inputs_takes_the_off_grid_set_and_refuses_garbled_ones(tmp_path):
+    levels = agreement.read_inputs(ROOT / "benches" / "model" / "offgrid_inputs.txt")
+    assert len(levels) == 24
+    grid = [0.6 + 0.245 * (2 * k - 15) / 15 for k in range(16)]
+    assert min(abs(level - point) for level in levels for point in grid) > 3e-3
+    with pytest.raises(parameters.BlockError):
+        agreement.read_inputs(CASES / "inputs_garbled.txt")
+    wide = tmp_path / "wide.txt"
+    wide.write_text("0.4\n0.6\n1.1\n")
+    with pytest.raises(parameters.BlockError):
+        agreement.read_inputs(wide)
+
+
+def test_replace_inputs_keeps_the_ticks_and_stretches_the_run():
+    text = (ROOT / "benches" / "stage.sp").read_text()
+    levels = [0.40 + 0.01 * index for index in range(24)]
+    deck = agreement.replace_inputs(text, levels)
+    assert ".csparam count_c=24" in deck
+    old_stop = float(next(line.split("=")[1] for line in text.splitlines()
+                          if line.startswith(".csparam stop_c=")))
+    new_stop = float(next(line.split("=")[1] for line in deck.splitlines()
+                          if line.startswith(".csparam stop_c=")))
+    assert new_stop - old_stop == pytest.approx(8 * 50e-9)
+    staircase = deck[deck.index("vin_source"):deck.index(")", deck.index("vin_source"))]
+    words = staircase.replace("\n+", " ").split("(")[1].split()
+    assert float(words[1]) == pytest.approx(0.40)
+    assert words[-2] == f"{172.0125 + 50 * 22 + 0.2:.4f}n"
+    assert float(words[-1]) == pytest.approx(0.63)
+    assert "0.845000" not in staircase
+
+
+def test_replace_inputs_refuses_a_deck_without_a_staircase():
+    with pytest.raises(parameters.BlockError):
+        agreement.replace_inputs("title\n.csparam count_c=16\n.csparam stop_c=925e-9\n", [0.4, 0.5, 0.6])
+
+
+def test_terms_split_the_difference_with_its_sign():
+    stage = [{"vin": 0.5, "dp": 0, "dn": 0, "read1": 0.4020, "out_cross": 0.4500, "out_open": 0.4000}]
+    model = [{"residue": 0.4030, "out_cross": 0.4505, "out_open": 0.4008}]
+    line = agreement.terms(model, stage)[0]
+    assert "difference +1.000 mV" in line
+    assert "cross +0.500" in line
+    assert "fall +0.300" in line
+    assert "read +0.200" in line
+
+
+# SAMPLING
+def moving_samples(lag_at, gain=-0.8, slope=10e6):
+    still = [{"at": 0.0, "vin": level, "gap": 0.1 + gain * level} for level in (0.4, 0.6, 0.8)]
+    moving = [{"at": 0.0, "vin": level, "gap": 0.1 + gain * (level - slope * lag_at(level))}
+              for level in (0.4, 0.6, 0.8)]
+    return still, moving
+
+
+def test_sample_lag_recovers_a_parabola():
+    still, moving = moving_samples(lambda v: 1e-9 + 2e-9 * (v - 0.6) - 5e-9 * (v - 0.6) ** 2)
+    lag = parameters.sample_lag(still, moving, 10e6, 0.6)
+    assert lag["lag"] == pytest.approx(1e-9, rel=1e-6)
+    assert lag["lag_slope"] == pytest.approx(2e-9, rel=1e-6)
+    assert lag["lag_curve"] == pytest.approx(-5e-9, rel=1e-6)
+
+
+def test_sample_lag_sign_and_order():
+    still, moving = moving_samples(lambda v: -0.3e-9)
+    assert parameters.sample_lag(still, moving, 10e6, 0.6)["lag"] == pytest.approx(-0.3e-9, rel=1e-6)
+    reordered = parameters.sample_lag(still[::-1], moving[::-1], 10e6, 0.6)
+    assert reordered["lag"] == pytest.approx(-0.3e-9, rel=1e-6)
+    assert reordered["lag_slope"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_sample_lag_from_the_case_file():
+    samples = parameters.read_samples(CASES / "sampling.txt", 6)
+    lag = parameters.sample_lag(samples[:3], samples[3:], 10e6, 0.6)
+    assert lag["lag"] == pytest.approx(1e-9, rel=1e-6)
+    assert lag["lag_slope"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_sample_lag_refuses_a_missed_level_and_a_flat_gap():
+    still, moving = moving_samples(lambda v: 1e-9)
+    moving[1]["vin"] += 0.01
+    with pytest.raises(parameters.BlockError):
+        parameters.sample_lag(still, moving, 10e6, 0.6)
+    still, moving = moving_samples(lambda v: 1e-9, gain=0.0)
+    with pytest.raises(parameters.BlockError):
+        parameters.sample_lag(still, moving, 10e6, 0.6)
+
+
+def test_read_samples_refuses_cut_and_garbled_files(tmp_path):
+    text = (CASES / "sampling.txt").read_text()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(text.splitlines()[:4]) + "\n")
+    with pytest.raises(parameters.BlockError):
+        parameters.read_samples(cut, 6)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text.replace("gap -0.38", "gap x"))
+    with pytest.raises(parameters.BlockError):
+        parameters.read_samples(garbled, 6)

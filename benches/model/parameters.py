@@ -22,6 +22,17 @@ FIRST_TICK_NS = 100.0
 # Inputs of the network block: two a decision region, away from the thresholds.
 NETWORK_INPUTS = [(0.40, -1), (0.50, -1), (0.56, 0), (0.64, 0), (0.70, 1), (0.80, 1)]
 
+# Inputs of the stops block, at both edges of each decision region, so that the residues span the
+# range and the leftovers are taken where the stage converts.
+STOP_INPUTS = [(0.36, -1), (0.53, -1), (0.545, 0), (0.655, 0), (0.67, 1), (0.84, 1)]
+
+LINE_RESIDUAL = 0.25e-3
+
+# Levels at which the sampling block holds vin still, then ramps it through them, V/s.
+SAMPLE_LEVELS = [0.40, 0.60, 0.80]
+SAMPLE_SLOPE = 10e6
+RAMP_NS = 15.0
+
 # Caps whose ratio the charge equation uses, as instances in the stage's netlists.
 CAPACITORS = {
     "XCS": "spice/sampling_network.spice",
@@ -30,6 +41,7 @@ CAPACITORS = {
     "XCR": "spice/sampling_network.spice",
     "XC1": "spice/load_replica.spice",
     "XC2": "spice/load_replica.spice",
+    "XCREF": "spice/load_replica.spice",
 }
 
 
@@ -103,7 +115,10 @@ def read_fields(path, first):
 
 
 def number(text):
-    value = float(text)
+    try:
+        value = float(text)
+    except ValueError:
+        raise BlockError(f"not a number: {text}")
     if not math.isfinite(value):
         raise BlockError(f"not a number: {text}")
     return value
@@ -151,26 +166,24 @@ def ramps_block(corner):
 
 
 def read_ramps(path):
-    result = {"handovers": [], "stops": []}
+    result = {"handovers": []}
     for words in read_fields(path, "ramps block"):
-        fields = dict(zip(words[1::2], words[2::2]))
         if words[0] == "out_max":
             result["out_max"] = number(words[1])
         elif words[0] == "handover":
+            fields = dict(zip(words[1::2], words[2::2]))
             result["handovers"].append({"coarse_start": number(fields["coarse_start"]),
                                         "at": number(fields["at"]), "probes": []})
         elif words[0] == "probe":
+            if not result["handovers"]:
+                raise BlockError("ramps: a probe before any handover")
             fields = dict(zip(words[2::2], words[3::2]))
             result["handovers"][-1]["probes"].append(
                 (number(words[1]), number(fields["out"]), number(fields["x"]),
                  number(fields["coarse"]), number(fields["fine"])))
-        elif words[0] == "stop":
-            fields = dict(zip(words[2::2], words[3::2]))
-            result["stops"].append({key: number(value) for key, value in fields.items()}
-                                   | {"stop": number(words[1])})
         elif words[0] != "ramps":
             raise BlockError(f"ramps: unread line {' '.join(words)}")
-    if "out_max" not in result or len(result["handovers"]) != 2 or len(result["stops"]) != 2:
+    if "out_max" not in result or len(result["handovers"]) != 2:
         raise BlockError("ramps: a segment is missing")
     return result
 
@@ -229,14 +242,12 @@ def pwl(points):
     return " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
 
 
-def network_phases(corner, inputs, capacitors, slope1, slope2_at, t_on1, t_stop1):
+def conversion_phases(corner, inputs):
+    """Sequencer phases, vin and the forced decision for conversions 50 ns apart."""
     vdd = corner.vdd
     edge = 0.05
-    phi1, preset, ramp, vin, decide_p, decide_n, out = ([(0, 0)], [(0, 0)], [(0, 0)],
-                                                         [(0, corner.vcm)], [(0, vdd)],
-                                                         [(0, vdd)], [(0, corner.vcm)])
-    kick = capacitors["XCOS"] / capacitors["XCF"] * (corner.vrefp - corner.vrefn)
-    reference = {1: corner.vrefp, 0: corner.vcm, -1: corner.vrefn}
+    phi1, preset, ramp, vin, decide_p, decide_n = ([(0, 0)], [(0, 0)], [(0, 0)],
+                                                   [(0, corner.vcm)], [(0, vdd)], [(0, vdd)])
     for index, (level, decision) in enumerate(inputs):
         start = FIRST_TICK_NS + PERIOD_NS * index
         phi1 += [(start, 0), (start + edge, vdd), (start + 25, vdd), (start + 25 + edge, 0)]
@@ -250,6 +261,29 @@ def network_phases(corner, inputs, capacitors, slope1, slope2_at, t_on1, t_stop1
         high_n = 0 if decision == -1 else vdd
         decide_p += [(start + 23.75, decide_p[-1][1]), (start + 23.75 + edge, high_p)]
         decide_n += [(start + 23.75, decide_n[-1][1]), (start + 23.75 + edge, high_n)]
+    stop = FIRST_TICK_NS + PERIOD_NS * len(inputs)
+    return [f"vphi1 phi1_d 0 pwl({pwl(phi1)})",
+            "vstrobe strobe_d 0 0",
+            f"vpreset preset_d 0 pwl({pwl(preset)})",
+            f"vramp ramp_d 0 pwl({pwl(ramp)})",
+            "vpd pd_d 0 0",
+            f"vin_source vin_s 0 pwl({pwl(vin)})",
+            f"vdecide_p decide_p_n 0 pwl({pwl(decide_p)})",
+            f"vdecide_n decide_n_n 0 pwl({pwl(decide_n)})",
+            f".param conversions={len(inputs)}",
+            f".csparam stop_c={stop * 1e-9:.6g}"]
+
+
+def deck_lines(lines):
+    return "\n".join("\n+ ".join(wrap(line)) for line in lines) + "\n"
+
+
+def network_phases(corner, inputs, capacitors, slope1, slope2_at, t_on1, t_stop1):
+    out = [(0, corner.vcm)]
+    kick = capacitors["XCOS"] / capacitors["XCF"] * (corner.vrefp - corner.vrefn)
+    reference = {1: corner.vrefp, 0: corner.vcm, -1: corner.vrefn}
+    for index, (level, decision) in enumerate(inputs):
+        start = FIRST_TICK_NS + PERIOD_NS * index
 
         # out: vin, then ground once the input switches are open, then the two ramps
         cross = (corner.vcm + 2 * (level - corner.vcm) - decision * (reference[1] - corner.vcm)
@@ -262,19 +296,7 @@ def network_phases(corner, inputs, capacitors, slope1, slope2_at, t_on1, t_stop1
         out += [(start + 0.5, out[-1][1]), (start + 0.7, level), (start + 26.5, level),
                 (start + 26.6, 0), (ramp_start, 0), (top, peak), (bottom, cross - 0.1),
                 (start + 50, cross - 0.1)]
-    stop = FIRST_TICK_NS + PERIOD_NS * len(inputs)
-    lines = [f"vphi1 phi1_d 0 pwl({pwl(phi1)})",
-             "vstrobe strobe_d 0 0",
-             f"vpreset preset_d 0 pwl({pwl(preset)})",
-             f"vramp ramp_d 0 pwl({pwl(ramp)})",
-             "vpd pd_d 0 0",
-             f"vin_source vin_s 0 pwl({pwl(vin)})",
-             f"vdecide_p decide_p_n 0 pwl({pwl(decide_p)})",
-             f"vdecide_n decide_n_n 0 pwl({pwl(decide_n)})",
-             f"vout_force out_force 0 pwl({pwl(out)})",
-             f".param conversions={len(inputs)}",
-             f".csparam stop_c={stop * 1e-9:.6g}"]
-    return "\n".join("\n+ ".join(wrap(line)) for line in lines) + "\n"
+    return deck_lines(conversion_phases(corner, inputs) + [f"vout_force out_force 0 pwl({pwl(out)})"])
 
 
 def wrap(line, width=100):
@@ -305,6 +327,120 @@ def network_block(corner, name, inputs, capacitors, slope1, slope2_at, t_on1, t_
     if len(conversions) != len(inputs):
         raise BlockError(f"{name}: a conversion is missing")
     return conversions
+
+
+# STOPS
+def stops_block(corner):
+    inputs = STOP_INPUTS
+    folder = corner.folder / "stops"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stops.inc").write_text(deck_lines(conversion_phases(corner, inputs)))
+    text = deck_head(corner, "fine stops and the next stage's read") + (MODEL / "stops.sp").read_text()
+    run_deck(corner, "stops", text)
+    return read_stops(folder / "stops.txt", len(inputs))
+
+
+def read_stops(path, expected):
+    stops = []
+    for words in read_fields(path, "stops block"):
+        if words[0] == "stop":
+            fields = dict(zip(words[2::2], words[3::2]))
+            try:
+                stops.append({key: number(fields[key])
+                              for key in ("cross", "out", "line", "open", "out_open", "read")}
+                             | {"stop": number(words[1])})
+            except KeyError as missing:
+                raise BlockError(f"stops: no {missing} in a stop line")
+        elif words[0] != "stops":
+            raise BlockError(f"stops: unread line {' '.join(words)}")
+    if len(stops) != expected:
+        raise BlockError(f"stops: {len(stops)} of {expected} stops")
+    return stops
+
+
+def read_line(stops, vcm):
+    """The next stage's read less out, as a line in out about vcm, checked on every stop."""
+    points = [(stop["out_open"] - vcm, stop["read"] - stop["out_open"]) for stop in stops]
+    if max(level for level, _ in points) - min(level for level, _ in points) < 0.2:
+        raise BlockError("stops: the stops span less than 0.2 V")
+    for level, _ in points:
+        if not residue.RANGE_LOW <= level + vcm <= residue.RANGE_HIGH:
+            raise BlockError(f"stops: a stop landed at {level + vcm:.3f} V, outside the range")
+    base, slope = straight_line(points)
+    worst = max(abs(base + slope * level - value) for level, value in points)
+    if worst > LINE_RESIDUAL:
+        raise BlockError(f"stops: the read leaves its line by {worst * 1e3:.3f} mV")
+    return base, slope, worst
+
+
+# SAMPLING
+def sampling_phases(corner, runs):
+    """Phases for one conversion a run; vin ramps through its level as phi1_d falls."""
+    lines = conversion_phases(corner, [(level, 0) for level, _ in runs])
+    vin = [(0, runs[0][0])]
+    for index, (level, slope) in enumerate(runs):
+        start = FIRST_TICK_NS + PERIOD_NS * index
+        instant = start + 25.025
+        before = level - slope * RAMP_NS * 1e-9
+        after = level + slope * 3e-9
+        vin += [(start + 0.5, vin[-1][1]), (start + 0.7, before), (instant - RAMP_NS, before),
+                (instant + 3, after)]
+    return deck_lines([f"vin_source vin_s 0 pwl({pwl(vin)})" if line.startswith("vin_source")
+                       else line for line in lines])
+
+
+def sampling_block(corner):
+    runs = [(level, 0.0) for level in SAMPLE_LEVELS] + [(level, SAMPLE_SLOPE) for level in SAMPLE_LEVELS]
+    folder = corner.folder / "sampling"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sampling.inc").write_text(sampling_phases(corner, runs))
+    text = deck_head(corner, "sampling network with a moving input") + (
+        MODEL / "sampling.sp").read_text()
+    run_deck(corner, "sampling", text)
+    samples = read_samples(folder / "sampling.txt", len(runs))
+    return sample_lag(samples[:len(SAMPLE_LEVELS)], samples[len(SAMPLE_LEVELS):], SAMPLE_SLOPE,
+                      corner.vcm)
+
+
+def read_samples(path, expected):
+    samples = []
+    for words in read_fields(path, "sampling block"):
+        if words[0] == "sample":
+            fields = dict(zip(words[2::2], words[3::2]))
+            try:
+                samples.append({key: number(fields[key]) for key in ("at", "vin", "gap")})
+            except KeyError as missing:
+                raise BlockError(f"sampling: no {missing} in a sample line")
+        elif words[0] != "sampling":
+            raise BlockError(f"sampling: unread line {' '.join(words)}")
+    if len(samples) != expected:
+        raise BlockError(f"sampling: {len(samples)} of {expected} samples")
+    return samples
+
+
+def sample_lag(still, moving, slope, vcm):
+    """The held sample's lag behind vin at phi1_d's fall, as a parabola in the level about vcm.
+
+    x - xr falls on a line in the held sample, whose slope comes from the still runs. A ramp's
+    held sample, against the still run at the same level, gives its lag."""
+    if len(still) != 3 or len(moving) != 3 or slope <= 0:
+        raise BlockError("sampling: the lag needs three still and three moving runs")
+    _, gain = straight_line([(sample["vin"], sample["gap"]) for sample in still])
+    if abs(gain) < 0.1:
+        raise BlockError("sampling: x does not follow the held sample")
+    lags = []
+    for held, ramp in zip(still, moving):
+        if abs(held["vin"] - ramp["vin"]) > 2e-3:
+            raise BlockError("sampling: a ramp missed its level at the sampling instant")
+        sample = held["vin"] + (ramp["gap"] - held["gap"]) / gain
+        lags.append((ramp["vin"] - vcm, (ramp["vin"] - sample) / slope))
+    (x0, y0), (x1, y1), (x2, y2) = sorted(lags)
+    if min(x1 - x0, x2 - x1) < 0.05:
+        raise BlockError("sampling: the levels are too close for a parabola")
+    curve = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+    change = (y1 - y0) / (x1 - x0) - curve * (x0 + x1)
+    base = y0 - change * x0 - curve * x0 * x0
+    return {"lag": base, "lag_slope": change, "lag_curve": curve}
 
 
 # SUB-ADC
@@ -427,12 +563,13 @@ def parameters(corner):
     cs_cf = capacitors["XCS"] / capacitors["XCF"]
     cos_cf = capacitors["XCOS"] / capacitors["XCF"]
     reference = {1: corner.vrefp, 0: corner.vcm, -1: corner.vrefn}
+    stops = stops_block(corner)
     leftovers = {-1: [], 0: [], 1: []}
-    for (level, decision), conversion in zip(NETWORK_INPUTS, network):
+    for (level, decision), stop in zip(STOP_INPUTS, stops):
         equation = (corner.vcm + (1 + cs_cf) * (level - corner.vcm)
                     - cs_cf * (reference[decision] - corner.vcm)
                     + cos_cf * (corner.vrefp - corner.vrefn))
-        leftovers[decision].append(conversion["out_cross"] - equation)
+        leftovers[decision].append(stop["cross"] - equation)
     x_gain = sum(c["x_gain"] for c in network) / len(network)
     c_x = capacitors["XCF"] / x_gain
     c_xr = capacitors["XCR"] + c_x - capacitors["XCS"] - capacitors["XCF"] - capacitors["XCOS"]
@@ -442,9 +579,8 @@ def parameters(corner):
     t_stop2, t_done, t_samp = average("fine_off"), average("done"), average("samp")
     # The sink's current falls before its enable reaches vdd/2, so the tail is taken from the
     # fine ramp's line, which the model follows up to that edge.
-    tail2 = sum(stop["out_open"] - stop["line"] for stop in ramps["stops"]) / len(ramps["stops"])
-    load_offset, load_slope = straight_line(
-        [(stop["out_open"] - corner.vcm, stop["read"] - stop["out_open"]) for stop in ramps["stops"]])
+    tail2 = sum(stop["out_open"] - stop["line"] for stop in stops) / len(stops)
+    load_offset, load_slope, _ = read_line(stops, corner.vcm)
 
     values = {
         "vcm": corner.vcm, "vrefp": corner.vrefp, "vrefn": corner.vrefn,
@@ -454,7 +590,7 @@ def parameters(corner):
         "leftover_z": sum(leftovers[0]) / len(leftovers[0]),
         "leftover_p": sum(leftovers[1]) / len(leftovers[1]),
         "x_gain": x_gain, "c_x": c_x, "c_xr": c_xr,
-        "c_load": capacitors["XC1"] + capacitors["XC2"],
+        "c_load": capacitors["XC1"] + capacitors["XC2"], "c_load_ref": capacitors["XCREF"],
         "cout": cout, "i1": slope1 * cout, "i2": slope2_vcm * cout,
         "r2": 1 / (slope2_change * cout) if abs(slope2_change * cout) > 1e-12 else 1e12,
         "t_on1": t_on1, "t_stop1": t_stop1,
@@ -464,9 +600,9 @@ def parameters(corner):
         "load_offset": load_offset, "load_slope": load_slope,
         "out_max": ramps["out_max"], "vn_det": 0.0, "t_wake": 0.0,
         "offset_p": 0.0, "offset_n": 0.0,
-    }
+    } | sampling_block(corner)
     return values, {"network": network, "handovers": handovers, "capacitors": capacitors,
-                    "leftovers": leftovers}
+                    "leftovers": leftovers, "stops": stops}
 
 
 def write(values, path):

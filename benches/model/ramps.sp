@@ -38,8 +38,8 @@ vsense_f out out_f 0
 * ENABLES AND SAMP
 * The coarse source first runs 8 ns from ground to the top, and the fine sink 8 ns down from
 * there. Twice, out is then pulled to a level, the coarse source runs at full current for
-* coarse_ns and hands over to the fine sink for 5.8 ns, as at a first detection. Two short fine runs follow from 0.85 V and 0.6 V, each stopped after 4 ns with samp
-* opened 1 ns later, for the fall after the stop and the next stage's read.
+* coarse_ns and hands over to the fine sink for 5.8 ns, as at a first detection. samp stays
+* closed, so the next stage loads out throughout.
 .param coarse_ns=1.2 level_first=0.25 level_second=0.5
 .param first_end='60n + coarse_ns * 1n' second_end='80n + coarse_ns * 1n'
 vcoarse_off coarse_off 0 pwl(0 {vdd} 32.75n {vdd} 32.8n 0 40.75n 0 40.8n {vdd}
@@ -48,20 +48,17 @@ vcoarse_off coarse_off 0 pwl(0 {vdd} 32.75n {vdd} 32.8n 0 40.75n 0 40.8n {vdd}
 xcoarse_gate coarse_en coarse_off vss vdd vss sg13g2_nor2_2
 vfine_run fine_run 0 pwl(0 0 40.75n 0 40.8n {vdd} 48.8n {vdd} 48.85n 0
 + {first_end} 0 {first_end + 50p} {vdd} {first_end + 5.8n} {vdd} {first_end + 5.85n} 0
-+ {second_end} 0 {second_end + 50p} {vdd} {second_end + 5.8n} {vdd} {second_end + 5.85n} 0
-+ 98n 0 98.05n {vdd} 102n {vdd} 102.05n 0 114n 0 114.05n {vdd} 118n {vdd} 118.05n 0)
++ {second_end} 0 {second_end + 50p} {vdd} {second_end + 5.8n} {vdd} {second_end + 5.85n} 0)
 xfine_gate fine_enb fine_run vdd vdd vss sg13g2_nand2_2
-vsamp_run samp_run 0 pwl(0 0 31n 0 31.05n {vdd} 103n {vdd} 103.05n 0 105n 0 105.05n {vdd}
-+ 119n {vdd} 119.05n 0)
+vsamp_run samp_run 0 pwl(0 0 31n 0 31.05n {vdd})
 xsamp_gate samp xfer samp_run vdd vss sg13g2_and2_1
 
 * One small transmission gate pulls out to each level, so its drains add about 1 fF to out.
-vlevel level 0 pwl(0 {level_first} 70.5n {level_first} 70.55n {level_second} 90.5n {level_second}
-+ 90.55n 0.85 105.5n 0.85 105.55n 0.6)
+vlevel level 0 pwl(0 {level_first} 70.5n {level_first} 70.55n {level_second})
 vpull pull 0 pwl(0 {vdd} 49n {vdd} 49.05n 0 59.9n 0 59.95n {vdd} 71n {vdd} 71.05n 0 79.9n 0
-+ 79.95n {vdd} 91n {vdd} 91.05n 0 97.9n 0 97.95n {vdd} 106n {vdd} 106.05n 0 113.9n 0 113.95n {vdd})
++ 79.95n {vdd})
 vpull_n pull_n 0 pwl(0 0 49n 0 49.05n {vdd} 59.9n {vdd} 59.95n 0 71n 0 71.05n {vdd} 79.9n {vdd}
-+ 79.95n 0 91n 0 91.05n {vdd} 97.9n {vdd} 97.95n 0 106n 0 106.05n {vdd} 113.9n {vdd} 113.95n 0)
++ 79.95n 0)
 xpull out pull level vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xpull_n out pull_n level vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
@@ -81,8 +78,7 @@ cw_idet idet vss 4f
 .csparam vcm_c={vcm}
 .control
 set num_threads=1
-save v(out) v(x) v(coarse_en) v(fine_enb) v(samp) v(ld_in) v(ld_top) v(ld_ref) i(vsense_c)
-+ i(vsense_f)
+save v(out) v(x) v(coarse_en) v(fine_enb) i(vsense_c) i(vsense_f)
 * The first 49 ns give both rates roughly. They set coarse_ns for a 0.35 V rise and the two
 * levels that put the handovers' fine ramps about 0.4 V and 0.75 V, 3 ns after each handover.
 tran 10p 49n 0 20p
@@ -107,9 +103,8 @@ alterparam coarse_ns = $coarse_value
 alterparam level_first = $first_level
 alterparam level_second = $second_level
 reset
-tran 10p 124n 0 20p
+tran 10p 92n 0 20p
 let half = vdd_c / 2
-let read = v(ld_in) - v(ld_top) + v(ld_ref)
 meas tran out_max find v(out) at=40.75n
 echo "out_max $&out_max" > ramps.txt
 
@@ -133,22 +128,6 @@ foreach from 59n 79n
   end
 end
 
-* STOPS
-* The fine ramp's line before the stop, out when samp opens, and the next stage's read 1 ns later
-foreach stop_from 97n 113n
-  meas tran stop_at when v(fine_enb)=$&half rise=1 from=$stop_from
-  meas tran open_at when v(samp)=$&half fall=1 from=$stop_from
-  let read_at = open_at + 1n
-  meas tran out_open find v(out) at=$&open_at
-  meas tran read_1n find read at=$&read_at
-  meas tran out_stop find v(out) at=$&stop_at
-  let early = stop_at - 1n
-  let late = stop_at - 0.4n
-  meas tran out_early find v(out) at=$&early
-  meas tran out_late find v(out) at=$&late
-  let out_line = out_late + (out_late - out_early) / 0.6 * 0.4
-  echo "stop $&stop_at out $&out_stop line $&out_line open $&open_at out_open $&out_open read $&read_1n" >> ramps.txt
-end
 echo "ramps block done" >> ramps.txt
 .endc
 .end

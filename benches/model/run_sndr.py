@@ -45,7 +45,8 @@ def compile_bench(work):
     return executable
 
 
-def run_bench(executable, parameters, record, samples, noise, seed=SEED, amplitude=None):
+def run_bench(executable, parameters, record, samples, noise, seed=SEED, amplitude=None,
+              cycles=None, moving=True):
     record = pathlib.Path(record).resolve()
     record.unlink(missing_ok=True)
     command = ["vvp", "-n", str(pathlib.Path(executable).resolve()), f"+model_params={parameters}",
@@ -53,6 +54,9 @@ def run_bench(executable, parameters, record, samples, noise, seed=SEED, amplitu
                f"+samples={samples}", f"+record={record}"]
     if amplitude is not None:
         command.append(f"+amplitude={amplitude:.9f}")
+    if cycles is not None:
+        command.append(f"+cycles={cycles}")
+    command.append(f"+moving={1 if moving else 0}")
     log = record.with_suffix(".log")
     try:
         result = subprocess.run(command, capture_output=True, text=True, cwd=record.parent)
@@ -66,9 +70,21 @@ def run_bench(executable, parameters, record, samples, noise, seed=SEED, amplitu
     return record
 
 
-def measure(executable, parameters, work, samples, noise):
-    name = "noise" if noise else "noiseless"
-    record = run_bench(executable, parameters, work / f"record_{name}.txt", samples, noise)
+def prime_cycles(samples, fraction):
+    """The largest prime number of cycles at or below fraction of the record."""
+    candidate = int(samples * fraction)
+    while candidate > 2 and any(candidate % divisor == 0
+                                for divisor in range(2, int(candidate ** 0.5) + 1)):
+        candidate -= 1
+    if candidate < 3 or 2 * candidate >= samples:
+        raise RunError(f"no coherent prime below {fraction} of {samples} samples")
+    return candidate
+
+
+def measure(executable, parameters, work, samples, noise, cycles=None, moving=True, tag=""):
+    name = tag + ("noise" if noise else "noiseless")
+    record = run_bench(executable, parameters, work / f"record_{name}.txt", samples, noise,
+                       cycles=cycles, moving=moving)
     results, rows = sndr.figures(sndr.read(record))
     sndr.write_spectrum(work / f"spectrum_{name}.txt", rows)
     return results
@@ -78,24 +94,31 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="run_sndr")
     parser.add_argument("parameters", help="model parameter file, one name and value a line")
     parser.add_argument("samples", nargs="?", type=int, default=4096)
+    parser.add_argument("--fraction", type=float,
+                        help="tone at the largest prime number of cycles below this part of fs")
+    parser.add_argument("--held", action="store_true",
+                        help="hold vin through each conversion, as an ideal sample-and-hold")
+    parser.add_argument("--tag", default="", help="prefix of the printed names and files")
     args = parser.parse_args(argv[1:])
     parameters = pathlib.Path(args.parameters).resolve()
     work = work_folder()
     try:
         if not parameters.is_file():
             raise RunError(f"no parameter file {parameters}")
+        cycles = prime_cycles(args.samples, args.fraction) if args.fraction else None
         executable = compile_bench(work)
-        noisy = measure(executable, parameters, work, args.samples, True)
-        quiet = measure(executable, parameters, work, args.samples, False)
+        tag = f"{args.tag}_" if args.tag else ""
+        noisy = measure(executable, parameters, work, args.samples, True, cycles, not args.held, tag)
+        quiet = measure(executable, parameters, work, args.samples, False, cycles, not args.held, tag)
     except (OSError, RunError, sndr.RecordError) as error:
         print(f"run_sndr: {error}", file=sys.stderr)
         return 1
-    print(f"sndr_db = {noisy['sndr_db']:.6g}")
-    print(f"enob = {noisy['enob']:.6g}")
-    print(f"signal_bin = {noisy['signal_bin']}")
-    print(f"signal_dbfs = {noisy['signal_dbfs']:.6g}")
-    print(f"sndr_noiseless_db = {quiet['sndr_db']:.6g}")
-    print(f"enob_noiseless = {quiet['enob']:.6g}")
+    print(f"{tag}sndr_db = {noisy['sndr_db']:.6g}")
+    print(f"{tag}enob = {noisy['enob']:.6g}")
+    print(f"{tag}signal_bin = {noisy['signal_bin']}")
+    print(f"{tag}signal_dbfs = {noisy['signal_dbfs']:.6g}")
+    print(f"{tag}sndr_noiseless_db = {quiet['sndr_db']:.6g}")
+    print(f"{tag}enob_noiseless = {quiet['enob']:.6g}")
     return 0
 
 

@@ -8,6 +8,8 @@ module tb_sndr;
   localparam real READ_DELAY  = 0.1;   // after samp falls
   localparam int  WAKE_LIMIT  = 400;   // ticks from run to ready
   localparam real PI          = 3.14159265358979323846;
+  localparam real PERIOD      = 20 * TICK;
+  localparam real STEP        = 0.1;   // of a moving input, ns
 
   logic clk   = 1'b0;
   logic rst_n = 1'b0;
@@ -31,6 +33,7 @@ module tb_sndr;
   int    samples;
   int    cycles;
   real   amplitude;
+  bit    moving;
   string record_path;
 
   function automatic bit is_prime(input int value);
@@ -57,6 +60,8 @@ module tb_sndr;
       cycles = default_cycles(samples);
     if (!$value$plusargs("amplitude=%f", amplitude))
       amplitude = 0.25 * 10.0 ** (-1.0 / 20.0);
+    if (!$value$plusargs("moving=%d", moving))
+      moving = 1'b1;
     if (!$value$plusargs("record=%s", record_path))
       record_path = "sndr_record.txt";
     if (samples < 1)
@@ -73,6 +78,21 @@ module tb_sndr;
     ticks++;
     if (ticks > WAKE_LIMIT + 20 * (samples + 4))
       $fatal(1, "tb_sndr: %0d ticks without the whole record", ticks);
+  end
+
+  // MOVING INPUT
+  // The sine runs in time, with its phase at each tick-10 edge that of its sample, so the model
+  // sees the input move through the strobe and the sample.
+  real sine_start = -1.0;
+
+  initial begin
+    #1;
+    forever begin
+      #(STEP);
+      if (moving && sine_start >= 0.0)
+        vin = stage.vcm + amplitude * $sin(2.0 * PI * real'(cycles) / real'(samples)
+                                           * ($realtime - sine_start) / PERIOD);
+    end
   end
 
   // RECORD
@@ -107,9 +127,13 @@ module tb_sndr;
 
     for (int index = 0; index < samples; index++) begin
       @(posedge phi1);
-      #(INPUT_DELAY);
-      phase = (longint'(cycles) * index) % samples;
-      vin = stage.vcm + amplitude * $sin(2.0 * PI * real'(phase) / real'(samples));
+      if (index == 0)
+        sine_start = $realtime + 10 * TICK;
+      if (!moving) begin
+        #(INPUT_DELAY);
+        phase = (longint'(cycles) * index) % samples;
+        vin = stage.vcm + amplitude * $sin(2.0 * PI * real'(phase) / real'(samples));
+      end
       @(negedge samp);
       #(READ_DELAY);
       $fdisplay(file, "conversion %0d vin %.9f dp %b dn %b residue %.9f",

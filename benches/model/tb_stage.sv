@@ -90,8 +90,9 @@ module tb_stage;
 
   always @(negedge samp) begin
     if (conversion >= WARMUP && conversion - WARMUP < inputs.size())
-      $fdisplay(file, "conversion %0d vin %.6f dp %0d dn %0d own_dp %0d own_dn %0d residue %.7f samp_ns %.3f",
-                conversion - WARMUP, vin, dp, dn, own_dp, own_dn, residue, $realtime - preset_time);
+      $fdisplay(file, "conversion %0d vin %.6f dp %0d dn %0d own_dp %0d own_dn %0d residue %.7f samp_ns %.3f out_cross %.7f out_open %.7f",
+                conversion - WARMUP, vin, dp, dn, own_dp, own_dn, residue, $realtime - preset_time,
+                model.out_cross, model.out_stop);
     conversion++;
     if (conversion - WARMUP == inputs.size()) begin
       $fclose(file);
