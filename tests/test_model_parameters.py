@@ -269,3 +269,20 @@ def test_read_samples_refuses_cut_and_garbled_files(tmp_path):
     garbled.write_text(text.replace("gap -0.38", "gap x"))
     with pytest.raises(parameters.BlockError):
         parameters.read_samples(garbled, 6)
+
+
+# STOP INPUTS
+class References:
+    vcm, vrefp, vrefn = 0.6, 0.85, 0.35
+
+
+def test_stop_inputs_sit_at_the_regions_edges():
+    inputs = parameters.stop_inputs(References, {"p": -0.010, "n": -0.020})
+    levels = [level for level, _ in inputs]
+    assert [decision for _, decision in inputs] == [-1, -1, 0, 0, 1, 1]
+    assert levels == pytest.approx([0.36, 0.5095, 0.5255, 0.6445, 0.6605, 0.84])
+
+
+def test_stop_inputs_refuse_crossed_thresholds():
+    with pytest.raises(parameters.BlockError):
+        parameters.stop_inputs(References, {"p": -0.070, "n": 0.060})

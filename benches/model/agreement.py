@@ -208,8 +208,6 @@ def main(argv=None):
         values, _ = blocks.parameters(corner)
         values["vn_det"] = blocks.noise_block(corner)
         values["t_wake"] = blocks.wake_block(corner)
-        offsets = blocks.subadc_block(corner)
-        values["offset_p"], values["offset_n"] = offsets["p"], offsets["n"]
         parameter_file = corner.folder / "model_parameters.txt"
         blocks.write(values, parameter_file)
         stage_rows = run_stage(corner, levels)

@@ -22,9 +22,11 @@ FIRST_TICK_NS = 100.0
 # Inputs of the network block: two a decision region, away from the thresholds.
 NETWORK_INPUTS = [(0.40, -1), (0.50, -1), (0.56, 0), (0.64, 0), (0.70, 1), (0.80, 1)]
 
-# Inputs of the stops block, at both edges of each decision region, so that the residues span the
-# range and the leftovers are taken where the stage converts.
-STOP_INPUTS = [(0.36, -1), (0.53, -1), (0.545, 0), (0.655, 0), (0.67, 1), (0.84, 1)]
+# The stops block converts at both edges of each decision region, so that the residues span the
+# range and the leftovers are taken where the stage converts: at the ends of the input range, and
+# this far from each comparator's measured threshold.
+STOP_ENDS = (0.36, 0.84)
+STOP_MARGIN = 0.008
 
 LINE_RESIDUAL = 0.25e-3
 
@@ -248,8 +250,11 @@ def conversion_phases(corner, inputs):
     edge = 0.05
     phi1, preset, ramp, vin, decide_p, decide_n = ([(0, 0)], [(0, 0)], [(0, 0)],
                                                    [(0, corner.vcm)], [(0, vdd)], [(0, vdd)])
+    strobe = [(0, 0)]
     for index, (level, decision) in enumerate(inputs):
         start = FIRST_TICK_NS + PERIOD_NS * index
+        strobe += [(start + 23.75, 0), (start + 23.75 + edge, vdd), (start + 26.25, vdd),
+                   (start + 26.25 + edge, 0)]
         phi1 += [(start, 0), (start + edge, vdd), (start + 25, vdd), (start + 25 + edge, 0)]
         preset += [(start + 25, 0), (start + 25 + edge, vdd), (start + 27.5, vdd),
                    (start + 27.5 + edge, 0)]
@@ -263,7 +268,7 @@ def conversion_phases(corner, inputs):
         decide_n += [(start + 23.75, decide_n[-1][1]), (start + 23.75 + edge, high_n)]
     stop = FIRST_TICK_NS + PERIOD_NS * len(inputs)
     return [f"vphi1 phi1_d 0 pwl({pwl(phi1)})",
-            "vstrobe strobe_d 0 0",
+            f"vstrobe strobe_d 0 pwl({pwl(strobe)})",
             f"vpreset preset_d 0 pwl({pwl(preset)})",
             f"vramp ramp_d 0 pwl({pwl(ramp)})",
             "vpd pd_d 0 0",
@@ -330,14 +335,29 @@ def network_block(corner, name, inputs, capacitors, slope1, slope2_at, t_on1, t_
 
 
 # STOPS
-def stops_block(corner):
-    inputs = STOP_INPUTS
+def stop_inputs(corner, offsets):
+    """Both edges of each decision region, as (vin, D)."""
+    span = corner.vrefp - corner.vrefn
+    high = corner.vrefn + 0.625 * span + offsets["p"]
+    low = corner.vrefn + 0.375 * span + offsets["n"]
+    if not STOP_ENDS[0] + STOP_MARGIN < low < high < STOP_ENDS[1] - STOP_MARGIN:
+        raise BlockError(f"subadc: thresholds {low:.4f} and {high:.4f} V leave no regions")
+    return [(STOP_ENDS[0], -1), (low - STOP_MARGIN, -1), (low + STOP_MARGIN, 0),
+            (high - STOP_MARGIN, 0), (high + STOP_MARGIN, 1), (STOP_ENDS[1], 1)]
+
+
+def stops_block(corner, inputs):
     folder = corner.folder / "stops"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stops.inc").write_text(deck_lines(conversion_phases(corner, inputs)))
-    text = deck_head(corner, "fine stops and the next stage's read") + (MODEL / "stops.sp").read_text()
+    text = (deck_head(corner, "fine stops and the next stage's read")
+            + f".include {ROOT / 'spice/hop_ramp.spice'}\n" + (MODEL / "stops.sp").read_text())
     run_deck(corner, "stops", text)
-    return read_stops(folder / "stops.txt", len(inputs))
+    stops = read_stops(folder / "stops.txt", len(inputs))
+    for (level, decision), stop in zip(inputs, stops):
+        if stop["decision"] != decision:
+            raise BlockError(f"stops: the sub-ADC took D = {stop['decision']:.0f} at {level:.4f} V")
+    return stops
 
 
 def read_stops(path, expected):
@@ -346,8 +366,8 @@ def read_stops(path, expected):
         if words[0] == "stop":
             fields = dict(zip(words[2::2], words[3::2]))
             try:
-                stops.append({key: number(fields[key])
-                              for key in ("cross", "out", "line", "open", "out_open", "read")}
+                stops.append({key: number(fields[key]) for key in
+                              ("decision", "cross", "out", "line", "open", "out_open", "read")}
                              | {"stop": number(words[1])})
             except KeyError as missing:
                 raise BlockError(f"stops: no {missing} in a stop line")
@@ -563,9 +583,11 @@ def parameters(corner):
     cs_cf = capacitors["XCS"] / capacitors["XCF"]
     cos_cf = capacitors["XCOS"] / capacitors["XCF"]
     reference = {1: corner.vrefp, 0: corner.vcm, -1: corner.vrefn}
-    stops = stops_block(corner)
+    offsets = subadc_block(corner)
+    inputs = stop_inputs(corner, offsets)
+    stops = stops_block(corner, inputs)
     leftovers = {-1: [], 0: [], 1: []}
-    for (level, decision), stop in zip(STOP_INPUTS, stops):
+    for (level, decision), stop in zip(inputs, stops):
         equation = (corner.vcm + (1 + cs_cf) * (level - corner.vcm)
                     - cs_cf * (reference[decision] - corner.vcm)
                     + cos_cf * (corner.vrefp - corner.vrefn))
@@ -599,7 +621,7 @@ def parameters(corner):
         "tail2": tail2, "t_done": t_done, "t_samp": t_samp,
         "load_offset": load_offset, "load_slope": load_slope,
         "out_max": ramps["out_max"], "vn_det": 0.0, "t_wake": 0.0,
-        "offset_p": 0.0, "offset_n": 0.0,
+        "offset_p": offsets["p"], "offset_n": offsets["n"],
     } | sampling_block(corner)
     return values, {"network": network, "handovers": handovers, "capacitors": capacitors,
                     "leftovers": leftovers, "stops": stops}
@@ -621,8 +643,6 @@ def main():
         values, detail = parameters(corner)
         values["vn_det"] = noise_block(corner)
         values["t_wake"] = wake_block(corner)
-        offsets = subadc_block(corner)
-        values["offset_p"], values["offset_n"] = offsets["p"], offsets["n"]
     except BlockError as error:
         print(f"parameters: {error}", file=sys.stderr)
         return 1

@@ -88,17 +88,19 @@ Each is drawn by a short Magic Tcl script in `layout/` (with the shared procedur
 
 ## Model
 
-`rtl/hop_ramp_model.sv` is a real-number SystemVerilog model of the stage, one module that follows the transfer step by step: the bottom-plate sample with the kT/C of x and xr, the two comparators' thresholds with their offsets, the preset, the coarse ramp and its overshoot past the first detection, the fine ramp with its current settling after the handover, the second detection's delay to the fine sink's stop, the fall of out after it, the charge equation through Cs, Cf and the kick through Cos with the replicas' leftovers, and the next stage's read with its kT/C. Its 33 parameters come from block decks that the model and sndr benches run at the same corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (`benches/model/parameters.py`):
+`rtl/hop_ramp_model.sv` is a real-number SystemVerilog model of the stage, one module that follows the transfer step by step: the bottom-plate sample with its lag behind a moving input and the kT/C of x and xr, the comparators' decision at the strobe's edge, 1.25 ns ahead of the sample, the two comparators' thresholds with their offsets, the preset, the coarse ramp and its overshoot past the first detection, the fine ramp with its current settling after the handover, the second detection's delay to the fine sink's stop, the fall of out after it, the charge equation through Cs, Cf and the kick through Cos with the replicas' leftovers, and the next stage's read with the kT/C of its capacitors and of its replica node. Its 37 parameters come from block decks that the model and sndr benches run at the same corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (`benches/model/parameters.py`):
 
 | block deck | parameters |
 |---|---|
-| capacitors, from the stage's netlists | Cs/Cf, Cos/Cf, Cr, the next stage's capacitors |
-| ramp cells on the stage's output (`benches/model/ramps.sp`) | coarse and fine currents, the capacitance of out, the fine current's settling and its change with out, the fall after the stop, the next stage's read |
-| sampling network, detector and stop path (`benches/model/network.sp`) | the crossing level against vin and D (the replicas' leftovers), x's share of out, the detector and stop-path delays at the coarse and fine slopes, done and samp |
+| capacitors, from the stage's netlists | Cs/Cf, Cos/Cf, Cr, the next stage's capacitors and its replica capacitor |
+| ramp cells on the stage's output (`benches/model/ramps.sp`) | coarse and fine currents, the capacitance of out, the fine current's settling and its change with out |
+| sampling network, detector and stop path (`benches/model/network.sp`) | x's share of out, the detector and stop-path delays at the coarse and fine slopes, done and samp |
+| the stage under bench phases, without its sequencer (`benches/model/stops.sp`) | the crossing level against vin and D (the replicas' leftovers) at both edges of each decision region, the fall after the fine stop, the next stage's read as a line in out |
+| sampling network with a moving input (`benches/model/sampling.sp`) | the held sample's lag behind vin at phi1's fall, and its change with the level |
 | sub-ADC (`benches/model/subadc.sp`) | each comparator's threshold |
 | bias wake, detector noise (`benches/noise.sp`) | the bias time constant, the detector's input noise |
 
-The model bench then runs the stage bench's deck at its 16 inputs and the model at the same inputs, with the transistor stage's decisions given to the model, and prints the largest residue difference with no fit (agreement_mv) and how many of the model's own decisions differ. The sequencer bench runs the RTL around the model with parameters from the plan's budgets (`tests/cases/model/plan.txt`). The sndr bench takes the model's parameters from the block decks at tt and passes a -1 dBFS sine of 4096 samples through it with an ideal 7-bit back end (`doc/sndr.md`).
+The model bench then runs the stage bench's deck at its 16 inputs and the model at the same inputs, with the transistor stage's decisions given to the model, and prints the largest residue difference with no fit (agreement_mv) and how many of the model's own decisions differ. With `--inputs FILE` (one level a line) agreement.py runs both at other inputs on the same ticks, for instance the 24 off-grid inputs of `benches/model/offgrid_inputs.txt`, each at least 3 mV from a grid input. Beside each difference it prints the model's crossing level, the fall from the crossing to samp's opening and the next stage's read, each less the stage's. The sequencer bench runs the RTL around the model with parameters from the plan's budgets (`tests/cases/model/plan.txt`). The sndr bench takes the model's parameters from the block decks at tt and passes a -1 dBFS sine of 4096 samples through it with an ideal 7-bit back end (`doc/sndr.md`). The sine moves in time through each conversion, so the model's sub-ADC and sample see it where the sequencer's edges put them.
 
 ## Sequencer layout
 
