@@ -3,6 +3,8 @@
 * source and then the fine sink, and the stop logic opens samp through its own delay. vin sits
 * at both edges of each decision region, so the stops land across the residue range at every
 * corner. The waveforms are in stops.inc, one conversion every 50 ns on the sequencer's ticks.
+* The crossing levels are taken here rather than in the network block, whose out is forced through
+* 10 Ohm, because there they read about 0.5 mV below the stage's at ff_hot.
 vsupply supply 0 {vdd}
 .include stops.inc
 xdut vdd vss vssa vin vrefp vcm vrefn phi1_d strobe_d preset_d ramp_d pd_d out samp dp dn done
