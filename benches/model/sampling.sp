@@ -28,7 +28,7 @@ cw_idet idet vss 4f
 .control
 set num_threads=1
 save v(x) v(xr) v(vin_s) v(phi1_d) v(preset_d)
-tran 10p $&stop_c 0 10p
+tran 20p $&stop_c 0 20p
 let half = vdd_c / 2
 let gap = v(x) - v(xr)
 echo "sampling block" > sampling.txt
