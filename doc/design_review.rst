@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 Each finding below was worked from the plan. The fix went into the plan, and the last
 column names the run or test that covers it. Figures in the table come from schematic runs of
 those benches, unless a row names another run. A second reading of the plan later added cases S1
-and S2, and a review of the first circuit and of the offset amendment added O1 to O8. Runs marked
-"not built yet" come with the part that they test.
+and S2, and a review of the first circuit and of the offset amendment added O1 to O8. A review of
+the built stage added the B cases and the P cases below it; only those that the bootstrapped
+sampling network, the drawn capacitor array and the model's parameters answer are entered here so
+far. Runs marked "not built yet" come with the part that they test.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +182,67 @@ and S2, and a review of the first circuit and of the offset amendment added O1 t
      - minor
      - They take idet from bias_gen and load the detector with stop_logic's input.
      - offset and noise benches at their corners
+   * - B1
+     - A -1 dBFS sine near fs/2 through the CMOS input TGs and TGa holds at 38.2 dB SNDR at
+       ss_cold and 48.8 dB at tt, because a mid-rail TG's resistance follows the level.
+     - serious
+     - The input switches on bs and out are one bootstrap with two NMOS pass devices
+       (input_bootstrap), and TGa and TGr one bootstrap with two (summing_bootstrap). The model
+       takes the sample's lag from a block run of the sampling network.
+     - sampling and sampling_low benches (held sample at 15/32 and 3/32 of fs, its SNDR and lag,
+       benches/sampling.py with tests/test_sampling.py), rows sampling_sndr and
+       sampling_sndr_low (60 dB) at every corner; doc/sndr.md near fs/4 and fs/2
+   * - B6
+     - The model misses the transistors by up to 0.81 mV at ff_hot at inputs off the grid, a
+       near-constant offset from terms taken where the stage does not work.
+     - serious
+     - The stage bench judges from its fifth conversion, so the wake has settled at ss_cold.
+       The model's block decks place their stops by level inside the residue range and read
+       the leftovers at the regions' edges.
+     - row model_agreement at every corner, and the model bench at inputs off the grid
+   * - B8
+     - The README called each ramp cell's devices "about their replica", while the replicas sit
+       in bias_gen, which is not drawn.
+     - serious
+     - The README and the datasheet now say where the replicas are. Drawing them with their
+       ramp cells waits for bias_gen's layout.
+     - README and datasheet; the margin across mismatch at ss_cold is not run yet
+   * - B9
+     - Magic extracts each MIM's top-plate edge onto its bottom plate on top of the kit
+       model's 40 aF/um, about 0.29 fF a unit in the array.
+     - moderate
+     - x and xr have equal MIM perimeters (59 units each) and equal strips, so the term stays
+       common. doc/cap_array.md says which figure the extraction carries.
+     - configuration cap_array, row x_xr_match (0.1%) on the extracted array at its three
+       corners
+   * - B12
+     - The gap rows timed one control line of each gate, while the PMOS line switches an
+       inverter earlier.
+     - minor
+     - Both gaps are timed on each switch's own gate drive, its gate less its source crossing
+       0.3 V.
+     - rows transfer_gap_tga_phi1 and transfer_gap_phi1_switches at the corners, and the
+       stage at the crossings
+   * - P1
+     - boot_switch's PMOS M3, gate on enb, sees 2.1 V from gate to source at vin = 0.85 V and
+       1.32 V, against 1.65 V.
+     - blocker
+     - M3's gate follows the bottom plate through a small NMOS while the switch is on and is
+       held at vdd while it is off, in every bootstrap. Its pull-down waits one inverter after
+       the gate's release, or the floating plate fell to -0.38 V.
+     - bootstrap bench, row bootstrap_gate_stress (1.65 V) at every corner, over the sample
+       phase, its edges and power-down, with vin at 0.85 V
+   * - P2
+     - Each bootstrapped gate falls after its own pull-down, so the input switches could open
+       before TGa while the control lines still show the right order.
+     - major
+     - The input bootstrap stays on while TGa's boosted gate is up (hold), and the transfer
+       switches wait for the input bootstrap's own gate (sampled into ctrl_buffer).
+     - gap rows on the gate drives at the corners and the crossings
+   * - P3
+     - A bootstrapped TGa's pull-down could crowbar vcm at the release, and two releases 10 ps
+       apart would leave millivolts between x and xr.
+     - major
+     - One boosted gate drives TGa and TGr from one vcm point, and the bottom-plate pull-down
+       waits for a sense of that gate.
+     - bootstrap bench, release_gap_mv and vcm_droop_mv at every corner
