@@ -198,7 +198,8 @@ def test_replace_inputs_keeps_the_ticks_and_stretches_the_run():
     staircase = deck[deck.index("vin_source"):deck.index(")", deck.index("vin_source"))]
     words = staircase.replace("\n+", " ").split("(")[1].split()
     assert float(words[1]) == pytest.approx(0.40)
-    assert words[-2] == f"{172.0125 + 50 * 22 + 0.2:.4f}n"
+    first_step = float(re.search(r"(\d+\.0125)n", text).group(1))
+    assert words[-2] == f"{first_step + 50 * 22 + 0.2:.4f}n"
     assert float(words[-1]) == pytest.approx(0.63)
     assert "0.845000" not in staircase
 
