@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
