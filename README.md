@@ -1,14 +1,14 @@
 # hop-ramp
 
-hop-ramp is a single-ended 1.5-bit comparator-based switched-capacitor (CBSC) residue stage in IHP SG13G2 at 1.2 V. It is the front stage of a duty-cycled 8-bit pipelined ADC that sleeps between bursts, so it has no op-amp. The input is sampled on the bottom plates of two 150 fF cap_cmim capacitors. In the transfer phase a coarse PMOS current ramp charges the output until a continuous-time detector sees the summing node x cross a held replica node xr, a fine NMOS ramp 6.6 times slower brings it back, and the second detection stops the fine sink and then opens the next stage's sampling switch. Only the detector and a small bias generator have to wake from power-down.
+hop-ramp is a single-ended 1.5-bit comparator-based switched-capacitor (CBSC) residue stage in IHP SG13G2 at 1.2 V. It is the front stage of a duty-cycled 8-bit pipelined ADC that sleeps between bursts, so it has no op-amp. The input is sampled on the bottom plates of two 148 fF capacitors of a drawn array of cap_cmim units, through bootstrapped NMOS switches, so the sample holds near Nyquist. In the transfer phase a coarse PMOS current ramp charges the output until a continuous-time detector sees the summing node x cross a held replica node xr, a fine NMOS ramp 6.6 times slower brings it back, and the second detection stops the fine sink and then opens the next stage's sampling switch. Only the detector and a small bias generator have to wake from power-down.
 
 ```
- vin ─TG─┬─ bs ─┤Cs├─┐                 xr ─┐
+ vin ─SB─┬─ bs ─┤Cs├─┐                 xr ─┐
          │           ├─ x ─────────────► detector ─► stop_logic ─┬─► coarse off
- vref(D)─TG─ bs      │  (x ─TGa─ vcm)         ▲                   ├─► fine on, then off
- vin ─TG─┬─ out ┤Cf├─┤  (x ─┤Cos├─ kick)      pd                  └─► samp, once the load settles
-         │              (xr ─TGr─ vcm, xr ─┤Cr├─ vssa)
-         │
+ vref(D)─TG─ bs      │  (x ─SBa─ vcm)         ▲                   ├─► fine on, then off
+ vin ─SB─┬─ out ┤Cf├─┤  (x ─┤Cos├─ kick)      pd                  └─► samp, once the load settles
+         │              (xr ─SBr─ vcm, xr ─┤Cr├─ vssa)
+         │              SB: bootstrapped NMOS; Cs, Cf, Cos, Cr: one drawn array (cap_array)
  out ◄── coarse_source (up)  fine_sink (down)  preset (to ground)  ──► load_replica (bench)
  vin ──► strongarm x2 ──► dp, dn ──► reference TGs
  bias_gen (pd) ──► detector, coarse_source, fine_sink        sequencer (RTL) ──► ctrl_buffer ──► phases
@@ -83,8 +83,9 @@ One whole-stage conversion takes about 30 s of one core with the three drawn cel
 ![detector](doc/plots/layout_detector.png)
 ![coarse_source](doc/plots/layout_coarse_source.png)
 ![fine_sink](doc/plots/layout_fine_sink.png)
+![cap_array](doc/plots/layout_cap_array.png)
 
-Each is drawn by a short Magic Tcl script in `layout/` (with the shared procedures in `layout/draw.tcl`), built by `make layout` into build/layout. The detector's input pair is a common-centroid cross-quad with dummies, its loads mirrored about it, and its bias mirror in one row; each ramp cell's current device and cascode are drawn in rows ended by dummies. The replicas that set the ramp currents are in bias_gen today, not beside the ramp cells, and bias_gen is not drawn yet, so the ramp currents follow the mismatch between two cells that are not placed together. `layout/rules.py` measures the latch-up tie distance (LU.b) and the wide-metal spacing on each GDS (`make rules`), and `layout/extblock.py` adds the EXTBlock over each rppd that Magic leaves out.
+Each is drawn by a short Magic Tcl script in `layout/` (with the shared procedures in `layout/draw.tcl`), built by `make layout` into build/layout. The detector's input pair is a common-centroid cross-quad with dummies, its loads mirrored about it, and its bias mirror in one row. The capacitor array interleaves Cs and Cf about its centre with Cr in mirrored blocks about the same centre, inside a ring and grid of dummies, and routes x and xr as a mirrored pair between vssa shields; its schematic is typed out from the script's sizes by `cells/cap_array_sch.tcl`; each ramp cell's current device and cascode are drawn in rows ended by dummies. The replicas that set the ramp currents are in bias_gen today, not beside the ramp cells, and bias_gen is not drawn yet, so the ramp currents follow the mismatch between two cells that are not placed together. `layout/rules.py` measures the latch-up tie distance (LU.b) and the wide-metal spacing on each GDS (`make rules`), and `layout/extblock.py` adds the EXTBlock over each rppd that Magic leaves out.
 
 ## Model
 
@@ -142,14 +143,15 @@ The machine needs signoff, xschem, ngspice 45 with XSPICE d_cosim, Icarus Verilo
 
 ## Notes on the design
 
-- The detector compares x with a replica node xr: TGr, a copy of TGa on the same gate lines, samples vcm onto Cr, which returns to vssa, a quiet analog ground shared with the detector. Cr equals Cs + Cf + Cos in area, and x's other capacitance has its twin on xr (the other input gate, TGr's junctions, an equal wire), so TGa's injection lands on both alike.
+- The input switches on bs and out are two NMOS pass devices on one bootstrap (input_bootstrap), and TGa and its replica TGr two on another (summing_bootstrap), each with a constant gate drive of about 0.8 vdd above its source. Every bootstrap device stays within 1.65 V from gate to source or drain (the bootstrap bench). TGa and TGr share one boosted gate from one vcm point, so they release together. The input switches stay on until a sense of TGa's gate shows it has come down (hold), and the transfer switches wait for the input bootstrap's own sense (sampled into ctrl_buffer), so the order of the sample lives on the switches' gates rather than on their control lines.
+- The detector compares x with a replica node xr: TGr samples vcm onto Cr, which returns to vssa, a quiet analog ground shared with the detector. Cs, Cf, Cos and Cr are one drawn array of one unit (doc/cap_array.md), Cr with the units of Cs + Cf + Cos, and x's other capacitance has its twin on xr (the other input gate, TGr's junctions), so TGa's injection lands on both alike.
 - The residue is read as V(ld_in) - V(ld_top) + V(ld_ref): load_replica holds the next stage's own replica node ld_ref, sampled from vcm by a copy of its top-plate switch. The next stage's top-plate switches return through a vcm route of their own (vcm_load in the benches), as in a pipeline, rather than a vcm source held to 15 Ohm.
-- The offset cancel Cos (7.0 fF) lifts every residue by about 23 mV. It is untrimmed and sized on the three corners and the five crossings together, with the drawn cells extracted.
+- The offset cancel Cos (one 5.09 fF unit of the array) lifts every residue by about 17 mV. It is untrimmed and sized with the bootstrapped switches and the drawn array so that the fit's offset sits within 2 mV of zero at tt.
 - The coarse ramp stops one gate after det (NOR2 of det and stopped), and the fine sink one gate after det (NAND2 of det and armed). The ramps bench measures 0.1 to 0.7 mV of fall of out after the fine stop at the five crossings (`make crossings`).
 - The stage benches give vdd, vss and vssa 1 Ohm returns each.
 - The stage carries estimated wire loads (0.2 fF/um over the routes of a compact floorplan) on the nets between cells. None of them stood for wiring inside a drawn cell, so all stay until the stage itself is drawn.
 - The ctrl_buffer, stop_logic and the StrongARM's latch use the kit's sg13g2 standard cells as gates. The analog cells are built from sg13_lv devices.
-- The next stage's load is hand-written SPICE: its input switch (boot_switch, 5 um), its top-plate and replica switches (boot_switch_top, 2 um), two 75 fF cap_cmim, the replica capacitor and two StrongARM comparators held in reset.
+- The next stage's load is hand-written SPICE: its input switch (boot_switch, 5 um), its top-plate and replica switches (boot_switch_top, 2 um), two 75 fF cap_cmim, the replica capacitor and two StrongARM comparators held in reset. Its replica capacitor returns to vss, not to a quiet ground of its own as the stage's Cr does.
 - The capacitance of out is measured in a transient with a 20 mV triangle on out. An .ac run can't hold the bootstrapped switches on, because their boost capacitors have no DC path.
 - The fine ramp runs at S1/6.6 rather than S1/8, so the transfer ends well before the end of the phase at ss_cold.
 - The sequencer's d_cosim clock-to-output delay is 200 ps. The routed sequencer gives 0.65 to 0.82 ns from its clock port at typical (strobe, launched on the falling edge, 1.9 to 2.0 ns), so every phase lands about 0.5 ns later than in the benches. No transistor bench runs with the routed delays.

@@ -82,7 +82,14 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 - **The load fell off out while samp was open.** A handover run placed after the stop runs had samp open, so the next stage's capacitors floated and the fine rate read 81 mV/ns. The handovers now run with samp closed.
 - **The fine current had not settled at the crossing.** After a coarse stop at full current the fine sink's current rises by 3 to 7% over 2 to 3 ns at tt and ff_hot, and falls from above at ss_cold. A fine rate taken long after its start overstated the overshoot. The model now carries the settling (settle2, tau2) fitted on two handovers.
 - **The fine sink stops before its enable reaches vdd/2.** Taking the overshoot as the fine rate times the delay to fine_enb at vdd/2 overstated it by 2.2 mV at tt, and the first comparison missed by 2.2 to 2.8 mV. The fall after the stop is now taken from the fine ramp's line, and the model at tt agreed within 0.58 mV.
+- **The crossing level came from a stiff out.** The network block forces out through 10 Ohm, and at ff_hot the model's crossing level sat 0.55 to 0.60 mV low on every conversion against the stage bench's breakdown, which made the near-constant miss of 0.79 mV (16 grid inputs) and 0.81 mV (24 inputs off the grid). A first stops block closed the stage's own loop on copies of its cells with D forced and read the leftovers 0.5 to 0.9 mV above the network's, so the model read 0.2 to 0.4 mV high (0.425 mV at ff_hot). The stops block now runs the hop_ramp subcircuit itself with its own sub-ADC, strobed at tick 9.5, at inputs 8 mV either side of the measured thresholds and at 0.36 and 0.84 V, and opens samp through the stop logic. On the stage with CMOS switches that gave 0.217 mV at ff_hot (16 grid inputs, blocks rerun by hand against a saved stage run) and 0.179 mV at tt (model bench).
 - **The network block had no ladder on the references.** The sub-ADC's ladder draws its current through the 50 Ohm reference sources, which moves vrefp down and vrefn up by about 0.3 mV in the stage. Without it the block's crossing levels stepped too little between decisions, and the model missed by 1.03 mV at ff_hot (0.58 at tt, 0.74 at ss_cold), low for D = +1 and high for D = -1. With the ladder in the block, and the fine handovers read about 0.4 and 0.75 V, the model bench gives 0.43, 0.20 and 0.79 mV at tt, ss_cold and ff_hot (CI run of the README's table).
+
+## Sampling
+
+- **The bootstrap's PMOS on enb broke the gate limit.** boot_switch's M3 had its gate on enb and its source on the boosted plate, 2.1 V apart at vin = 0.85 V and 1.32 V. Its gate now follows the bottom plate through a small NMOS while the switch is on. In the first cut of that fix the NMOS turned on with en, one inverter before the gate's pull-down let go, so the boosted plate drained into the pull-down, the floating bottom plate fell to -0.38 V and the NMOS saw 1.70 V at ff_hot. It now turns on from a delayed copy of en, and the bottom plate is grounded only once a sense of the gate shows it down. The largest figure is then 1.50 V at ff_hot (bootstrap bench).
+- **The transfer switches closed 68 ps after the input switches opened.** With the input switches bootstrapped, their gates fell several gates after the smp line, while xfer still followed the line, so the gap row read 67.8 ps at tt against 50. ctrl_buffer now takes sampled, the input bootstrap's own sense of its gate, into the NAND that makes xferb, and the gap reads 716 ps at tt and 567 ps at ff_hot.
+- **A typed factor for x's share misread the held sample.** The sampling bench first read the level as the plates less x - xr times a typed 1.05. x - xr was still 6 to 25 mV at the read, from the kick of TGa's own edge and the tracking since, so the figure hung on the factor: one run of the bootstrapped network at tt read 58.4 dB with 1.0, 62.8 dB with 1.15 and 76.2 dB with 1.35. The factor is now measured in the same run, from x's motion against the plates between two reads while x floats, with an intercept for xr's own drift.
 
 ## Layout
 
