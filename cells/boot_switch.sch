@@ -12,10 +12,10 @@ T {ORDER} 0 -230 0 0 0.3 0.3 {}
 T {At turn-on M6 lets go of g one inverter before M8 pulls p down, so y does not discharge into the pull-down and drag x below ground.} 0 -200 0 0 0.2 0.2 {}
 T {MC copies g, clamped below vdd, onto the sense node, which MK holds at vdd while on. The bottom plate is grounded (M1) only once g has come down, so M4 is off by then and nothing is drawn from the input at the release.} 0 -180 0 0 0.2 0.2 {}
 T {MS 5 um: about 200 Ohm, so the load lags the fine ramp by under a millivolt and settles in 0.2 ns, with half the charge injection of 10 um} 0 480 0 0 0.2 0.2 {}
-T {CB 96 fF against about 25 fF on g: the gate is boosted by about 0.8 vdd} 0 500 0 0 0.2 0.2 {}
+T {CB 216 fF against about 30 fF on g: the gate is boosted by about 0.88 vdd. At 96 fF the boost fell to 0.8 vdd once p had its own devices, and the channel on out thinned at the top of the range at ss_cold, so Cout flatness read 2.05%} 0 500 0 0 0.2 0.2 {}
 T {M4 tracks the input onto the bottom plate} 0 520 0 0 0.2 0.2 {}
 T {M5 holds the pull-down's drain below vdd while g sits above it} 0 540 0 0 0.2 0.2 {}
-T {M7, M8, M9, MC and MK only move p or the sense node, so they are small} 0 560 0 0 0.2 0.2 {}
+T {M7, M8, M9, MC and MK only move p or the sense node, so they are small. M3 and MK have 0.3 um channels: while the switch is off they stand between vdd and a grounded node, and at 0.13 um the stage and its load leaked 1.007 uA asleep at ff_hot} 0 560 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=a}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l16 lab=g}
 C {lab_pin.sym} 420 30 0 1 {name=l17 lab=y}
 C {lab_pin.sym} 420 0 0 1 {name=l18 lab=y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l19 lab=y}
 C {lab_pin.sym} 580 0 0 0 {name=l20 lab=p}
 C {lab_pin.sym} 620 30 0 1 {name=l21 lab=g}
@@ -85,11 +85,11 @@ C {lab_pin.sym} 420 170 0 1 {name=l47 lab=g}
 C {lab_pin.sym} 380 200 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 420 230 0 1 {name=l49 lab=raised}
 C {lab_pin.sym} 420 200 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MK l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l52 lab=enb}
 C {lab_pin.sym} 620 230 0 1 {name=l53 lab=raised}
 C {lab_pin.sym} 620 200 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CB model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CB model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l55 lab=y}
 C {lab_pin.sym} 0 430 0 1 {name=l56 lab=x}

@@ -15,7 +15,7 @@ T {MS 2 um: about 500 Ohm, settled within 0.1 ns on 150 fF once out stops. As th
 T {CB 96 fF against about 15 fF on g: the gate is boosted by about 0.85 vdd} 0 500 0 0 0.2 0.2 {}
 T {M4 tracks the input onto the bottom plate} 0 520 0 0 0.2 0.2 {}
 T {M5 holds the pull-down's drain below vdd while g sits above it} 0 540 0 0 0.2 0.2 {}
-T {M7, M8, M9, MC and MK only move p or the sense node, so they are small} 0 560 0 0 0.2 0.2 {}
+T {M7, M8, M9, MC and MK only move p or the sense node, so they are small. M3 and MK have 0.3 um channels: while the switch is off they stand between vdd and a grounded node, and at 0.13 um the stage and its load leaked 1.007 uA asleep at ff_hot} 0 560 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=a}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l16 lab=g}
 C {lab_pin.sym} 420 30 0 1 {name=l17 lab=y}
 C {lab_pin.sym} 420 0 0 1 {name=l18 lab=y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l19 lab=y}
 C {lab_pin.sym} 580 0 0 0 {name=l20 lab=p}
 C {lab_pin.sym} 620 30 0 1 {name=l21 lab=g}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 420 170 0 1 {name=l47 lab=g}
 C {lab_pin.sym} 380 200 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 420 230 0 1 {name=l49 lab=raised}
 C {lab_pin.sym} 420 200 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MK l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l52 lab=enb}
 C {lab_pin.sym} 620 230 0 1 {name=l53 lab=raised}

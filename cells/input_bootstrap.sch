@@ -19,7 +19,7 @@ T {MO 6 um, as MB: out carries Cf and the ramps' junctions. Wider would add junc
 T {CB 216 fF against about 45 fF on g (both pass devices): the gate is boosted by about 0.8 vdd} 0 520 0 0 0.2 0.2 {}
 T {M4 tracks the input onto the bottom plate} 0 540 0 0 0.2 0.2 {}
 T {M5 holds the pull-down's drain below vdd while g sits above it} 0 560 0 0 0.2 0.2 {}
-T {M7, M8, M9, MC and MK only move p or the sense node, so they are small} 0 580 0 0 0.2 0.2 {}
+T {M7, M8, M9, MC and MK only move p or the sense node, so they are small. M3 and MK have 0.3 um channels: while the switch is off they stand between vdd and a grounded node, and at 0.13 um the stage and its load leaked 1.007 uA asleep at ff_hot} 0 580 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=vin}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l23 lab=g}
 C {lab_pin.sym} 620 30 0 1 {name=l24 lab=y}
 C {lab_pin.sym} 620 0 0 1 {name=l25 lab=y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l26 lab=y}
 C {lab_pin.sym} 780 0 0 0 {name=l27 lab=p}
 C {lab_pin.sym} 820 30 0 1 {name=l28 lab=g}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 620 170 0 1 {name=l54 lab=g}
 C {lab_pin.sym} 580 200 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 620 230 0 1 {name=l56 lab=raised}
 C {lab_pin.sym} 620 200 0 1 {name=l57 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MK l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l58 lab=vdd}
 C {lab_pin.sym} 780 200 0 0 {name=l59 lab=enb}
 C {lab_pin.sym} 820 230 0 1 {name=l60 lab=raised}

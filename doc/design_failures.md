@@ -88,6 +88,7 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 ## Sampling
 
 - **The bootstrap's PMOS on enb broke the gate limit.** boot_switch's M3 had its gate on enb and its source on the boosted plate, 2.1 V apart at vin = 0.85 V and 1.32 V. Its gate now follows the bottom plate through a small NMOS while the switch is on. In the first cut of that fix the NMOS turned on with en, one inverter before the gate's pull-down let go, so the boosted plate drained into the pull-down, the floating bottom plate fell to -0.38 V and the NMOS saw 1.70 V at ff_hot. It now turns on from a delayed copy of en, and the bottom plate is grounded only once a sense of the gate shows it down. The largest figure is then 1.50 V at ff_hot (bootstrap bench).
+- **Cout lost its flatness at ss_cold.** With the P1 fix, the gate of the load's input switch carried p's devices as well, CB's boost fell from about 0.95 to 0.8 vdd, and at 1.08 V and -40 C the switch's channel on out thinned toward the top of the range: flatness read 2.05% at ss_cold and 2.12% at ss with fast passives (cout bench). A PMOS junction on out to stand for the old input TG's took it only to 1.86%. CB at 216 fF restores the boost, and the same deck read 1.75% at ss_cold.
 - **The transfer switches closed 68 ps after the input switches opened.** With the input switches bootstrapped, their gates fell several gates after the smp line, while xfer still followed the line, so the gap row read 67.8 ps at tt against 50. ctrl_buffer now takes sampled, the input bootstrap's own sense of its gate, into the NAND that makes xferb, and the gap reads 716 ps at tt and 567 ps at ff_hot.
 - **A typed factor for x's share misread the held sample.** The sampling bench first read the level as the plates less x - xr times a typed 1.05. x - xr was still 6 to 25 mV at the read, from the kick of TGa's own edge and the tracking since, so the figure hung on the factor: one run of the bootstrapped network at tt read 62.8 dB with 1.15, 65.4 dB with 1.2 and 76.2 dB with 1.35. The factor is now measured in the same run, from x's motion against the plates between two reads while x floats, with an intercept for xr's own drift.
 
