@@ -197,9 +197,13 @@ far. Runs marked "not built yet" come with the part that they test.
        near-constant offset from terms taken where the stage does not work.
      - serious
      - The stage bench judges from its fifth conversion, so the wake has settled at ss_cold.
-       The model's block decks place their stops by level inside the residue range and read
-       the leftovers at the regions' edges.
-     - row model_agreement at every corner, and the model bench at inputs off the grid
+       A stops block runs the stage itself under bench phases with its own sub-ADC, 8 mV either
+       side of each measured threshold and at 0.36 and 0.84 V, so the leftovers, the fall after
+       the stop and the read line come from the stage's own loop, with samp opened by the stop
+       logic, and a third point checks the read line. The crossing level no longer comes from
+       the network block's forced out.
+     - row model_agreement at every corner; agreement.py --inputs with the 24 inputs of
+       benches/model/offgrid_inputs.txt (run at ff_hot on the CMOS stage only)
    * - B8
      - The README called each ramp cell's devices "about their replica", while the replicas sit
        in bias_gen, which is not drawn.
