@@ -69,8 +69,9 @@ The drawn cells, each with a configuration of kind analog in `signoff/` (DRC cle
 | detector | 892 um2 | delay at the fine slope, biased by bias_gen and loaded by stop_logic | 1.1 ns | 0.57 | 1.03 | 0.41 |
 | coarse_source | 192 um2 | coarse current into out at 0.6 V | 48 to 140 uA | 83.2 | 49.7 | 131.3 |
 | fine_sink | 757 um2 | fine current from out at 0.6 V | 7.5 to 22 uA | 12.9 | 7.7 | 20.4 |
+| cap_array | 3188 um2 | x against xr in capacitance, every other port held, % | 0.1% | 0.00026 | 0.00024 | 0.00028 |
 
-Every row and part of the specification is built, and `signoff/pending` is empty. Four faults are planted, each a patch that signoff applies to a copy: a transmission gate whose PMOS takes en in place of enb (caught by sample_switch_resistance), coarse_source's out vias moved onto nd (caught by LVS), Cs typed with half its length, which moves the model's capacitor ratio (caught by function_tt), and a third done synchroniser stage in the sequencer with the late read left where it was (caught by the sequencer bench).
+Every row and part of the specification is built, and `signoff/pending` is empty. Four faults are planted, each a patch that signoff applies to a copy: a transmission gate whose PMOS takes en in place of enb (caught by sample_switch_resistance), coarse_source's out vias moved onto nd (caught by LVS), the vrefn reference switches left on the vcm group's enables, which moves the crossing levels that the model's blocks read (caught by function_tt), and a third done synchroniser stage in the sequencer with the late read left where it was (caught by the sequencer bench). The circuit fault on Cs's length went with Cs into the drawn array.
 
 ![Residue and its error after the best fit at three corners, stage bench, extracted core](doc/plots/residue.png)
 

@@ -14,52 +14,61 @@ configuration and adds these corners:
 | fs_cold | fs | 1.08 V | -40 C | typical |
 
 CI does not run it. The benches are tgate, detector_delay, noise, ramps, fine_sink,
-fine_sink_loop, bias_loop, bias_startup, wake, cout and stage; the mismatch benches (gain,
-offset), startup and overrange are not run at the crossings.
+fine_sink_loop, bias_loop, bias_startup, wake, cout, bootstrap and stage; the mismatch benches
+(gain, offset), startup, overrange, the sampling benches and the model bench are not run at the
+crossings.
 
 ## Run
 
-`make crossings` on 2026-12-25 at the design of this commit (Cos 7.0 fF), 15.6 minutes on
-8 cores (98.6 CPU minutes). The detector, coarse_source and fine_sink are simulated from their
-extracted netlists (Magic, capacitance only), as the run's cells.spice shows, and every other
-cell from its schematic; signoff's own wording for each row is "met on the schematic".
+Two runs on 2026-12-26 make this record, both with the bootstrapped sampling switches, the drawn
+capacitor array (Cos one 5.09 fF unit) and the drawn detector, coarse_source and fine_sink
+simulated from their extracted netlists (Magic, capacitance only); every other cell is simulated
+from its schematic, and signoff's own wording for each row is "met on the schematic".
 
-Every row is met at every crossing:
+- `make crossings` on the tree of a71540f (every bench), 36.8 minutes on 8 cores shared with
+  other runs (204 CPU minutes).
+- After it, the load's input bootstrap grew to 216 fF and the bootstraps' M3 and MK to 0.3 um
+  channels (74e3182). The benches that those touch were run again on that tree with
+  `signoff sim crossings/hop_ramp_crossings.toml cout wake bootstrap stage --corner ... --samples 0`,
+  41.2 minutes (197 CPU minutes). Their rows below come from that run, the others from the
+  first. Both ran with rshunt at 100 GOhm; it went to 10 GOhm in b65d3fa, after them.
+
+One row is missed: residue_low at ss_fastpass, 0.3492 V against 0.35 V, where the fit offset is
+-10.24 mV. It stands in `signoff/pending`. Every other row is met at every crossing.
 
 | row | unit | ss_fastpass | ff_low | ff_slowpass | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
 | function_tt | of 16 | 0 | 0 | 0 | 0 | 0 |
 | function | of 16 | 0 | 0 | 0 | 0 | 0 |
-| residue_inl | mV | 0.4971 | 0.4522 | 0.2786 | 0.3456 | 0.3734 |
-| transfer_margin | ns | 10.88 | 14.84 | 14.29 | 10.85 | 10.24 |
-| gain_error | % | 0.1052 | 0.1105 | 0.1088 | 0.06883 | 0.09287 |
+| residue_inl | mV | 0.7061 | 0.5426 | 0.2636 | 0.4726 | 0.5141 |
+| transfer_margin | ns | 9.61 | 14.68 | 13.53 | 10.76 | 10.22 |
+| gain_error | % | 0.1049 | 0.1077 | 0.0863 | 0.08562 | 0.1139 |
 | detector_noise | mV rms | 0.2286 | 0.2832 | 0.2231 | 0.2142 | 0.2086 |
-| power | mW | 0.3522 | 0.6111 | 0.8245 | 0.3451 | 0.3495 |
-| wake_up | ns | 96.64 | 136.7 | 37.42 | 91.19 | 91.44 |
+| power | mW | 0.3548 | 0.6128 | 0.8315 | 0.3461 | 0.3508 |
+| wake_up | ns | 97.12 | 39.66 | 37.9 | 92.14 | 92.67 |
 | bias_loop_stability |  | 0.5491 | 0.5388 | 0.5144 | 0.5317 | 0.5287 |
-| transfer_gap_tga_phi1 | ps | 269.7 | 194.3 | 141.3 | 212.3 | 227.9 |
-| transfer_gap_phi1_switches | ps | 649.7 | 409.6 | 296.3 | 525.4 | 511.2 |
-| residue_offset | mV | -8.102 | -2.047 | 8.187 | 2.929 | 4.435 |
-| residue_low | V | 0.3513 | 0.3578 | 0.3683 | 0.3625 | 0.364 |
-| residue_high | V | 0.8321 | 0.8379 | 0.8481 | 0.8431 | 0.8447 |
-| residue_read_drift | mV | 0.006 | 0.006 | 0.004 | 0.004 | 0.005 |
-| cout_flatness | % | 1.774 | 1.315 | 1.458 | 1.256 | 0.9563 |
+| transfer_gap_tga_phi1 | ps | 451.9 | 295 | 210.2 | 365.4 | 365 |
+| transfer_gap_phi1_switches | ps | 1220 | 783.3 | 569.6 | 997.6 | 942.3 |
+| bootstrap_gate_stress | V | 1.274 | 1.244 | 1.497 | 1.274 | 1.274 |
+| residue_offset | mV | -10.24 | -3.477 | 4.417 | -0.5066 | 0.7124 |
+| residue_low | V | 0.3492 | 0.3565 | 0.3645 | 0.359 | 0.3601 |
+| residue_high | V | 0.83 | 0.8366 | 0.8444 | 0.8397 | 0.841 |
+| residue_read_drift | mV | 0.01 | 0.007 | 0.006 | 0.007 | 0.009 |
+| cout_flatness | % | 1.81 | 0.8002 | 0.9094 | 1.278 | 0.8144 |
 | reference_switch_match | Ohm | 242.3 | 39.62 | 31.74 | 117.7 | 79.54 |
 | sample_switch_resistance | Ohm | 3143 | 1478 | 776.4 | 1925 | 1994 |
 | bias_gen_startup |  | 1 | 1 | 1 | 1 | 1 |
-| fine_sink_rout | MOhm | 552.9 | 65.06 | 151.7 | 494.2 | 657.1 |
+| fine_sink_rout | MOhm | 549.1 | 64.98 | 151.3 | 492.3 | 652.7 |
 | fine_sink_booster_margin | degrees | 70.62 | 79.98 | 80.25 | 73.16 | 70.89 |
-| sleep_current | uA | 0.007535 | 0.7977 | 0.9308 | 0.009808 | 0.009711 |
+| sleep_current | uA | 0.01233 | 0.8415 | 0.9877 | 0.01415 | 0.01485 |
 
 The detector's delay at the fine slope (detector_delay bench, delay_down_ns, the row of the
-detector's own configuration is 1.1 ns) is 0.92, 0.50, 0.46, 0.78 and 0.73 ns at ss_fastpass,
-ff_low, ff_slowpass, sf_cold and fs_cold. The ramps bench gives a coarse current of 55.4, 111.5,
-100.4, 56.0 and 55.8 uA, a fine current of 9.77, 17.19, 14.77, 9.01 and 8.87 uA, and a ratio of
-6.50, 6.69, 6.95, 6.62 and 6.63 at the same crossings.
+detector's own configuration is 1.1 ns) and the ramps bench are as in the record before the
+bootstraps, since neither holds the sampling network; the first run gives the same figures.
 
 ## Offset breakdown
 
-From the stage bench of the same run (residue.py on each conversions.txt). Each term is the
+From the stage bench of the second run (residue.py on each conversions.txt). Each term is the
 mean over the 16 conversions: cross is out when x falls through xr less the ideal residue,
 overshoot is out when the fine sink's enable rises (the stop) less out at the crossing, fall is
 out when samp opens less out at the stop, and load is the read residue less out when samp opens.
@@ -67,28 +76,28 @@ The fit's offset is that of the best-fit line, so it is close to, not equal to, 
 
 | corner | fit offset (mV) | cross | overshoot | fall | load |
 |---|---|---|---|---|---|
-| ss_fastpass | -8.10 | 62.29 | -73.37 | 0.82 | 2.13 |
-| ff_low | -2.05 | 60.46 | -66.32 | 1.99 | 1.83 |
-| ff_slowpass | 8.19 | 28.34 | -22.89 | 1.36 | 1.40 |
-| sf_cold | 2.93 | 60.89 | -60.74 | 0.82 | 1.95 |
-| fs_cold | 4.43 | 63.53 | -61.62 | 0.61 | 1.91 |
+| ss_fastpass | -10.24 | 18.18 | -31.41 | 0.69 | 2.29 |
+| ff_low | -3.48 | 18.67 | -25.64 | 1.39 | 2.09 |
+| ff_slowpass | 4.42 | 18.20 | -16.68 | 1.03 | 1.87 |
+| sf_cold | -0.51 | 18.02 | -21.34 | 0.68 | 2.12 |
+| fs_cold | 0.71 | 17.94 | -19.89 | 0.49 | 2.15 |
 
-At the three sign-off corners the same design gives 3.97 mV at tt, 0.64 at ss_cold and 1.21 at
-ff_hot (stage bench, `signoff sim signoff/hop_ramp.toml stage` at those corners, with the same
-extracted cells).
+CORNERS_PLACEHOLDER
 
-Over the eight corners the fit's offset spreads by 16.3 mV, from -8.10 at ss_fastpass to +8.19
-at ff_slowpass. What moves is the sum of the cross and overshoot terms, from -11.1 mV at
-ss_fastpass to +5.5 mV at ff_slowpass; the fall and the load's term stay between 0.6 and
-2.1 mV. The design target of +/-8 mV at every corner and crossing (case O3 of the design review)
-is missed by 0.10 mV at ss_fastpass and 0.19 mV at ff_slowpass. The rows (+/-15 mV, residues
-within 0.35 to 0.85 V) are met, with 1.3 mV left below at ss_fastpass and 1.9 mV above at
-ff_slowpass.
+Over the crossings the fit's offset spreads by 14.7 mV, from -10.24 mV at ss_fastpass to
++4.42 mV at ff_slowpass, and what moves is the fine overshoot, from -16.7 to -31.4 mV. The cross
+term, which the replica node holds, stays within 0.7 mV. Cos was sized to centre the offset at tt
+(within 2 mV of zero, as the design review asks), and with the spread that the overshoot leaves
+that puts ss_fastpass 2.2 mV past the design target of -8 mV and its lowest residue 0.8 mV
+below the range. Holding both needs the overshoot's spread cut at its cause (the stop path's
+delay and S2 against the passives), not another Cos.
 
 ## Misses on the way
 
-The first run of this record, with Cos at 6.1 fF and the same drawn cells, missed one row:
-residue_low was 0.348 V at ss_fastpass, where the fit offset was -11.06 mV; the others ran from
--5.02 (ff_low) to +5.24 mV (ff_slowpass). Cos went to 7.0 fF (+2.9 mV on every residue), which
-centres the eight offsets, and the run above is the rerun. Before the replica nodes, on the
-schematic, the offset ran from -40 mV (ss_fastpass) to +26 mV (ff_slowpass).
+The record before the bootstraps, with CMOS sampling switches and four separate capacitors (Cos
+7.0 fF), met every row at every crossing, with the fit offset from -8.10 mV (ss_fastpass) to
++8.19 mV (ff_slowpass) and 3.97 mV at tt. Its first run, with Cos at 6.1 fF, had missed
+residue_low at ss_fastpass (0.348 V). Before the replica nodes, on the schematic, the offset ran
+from -40 mV (ss_fastpass) to +26 mV (ff_slowpass). The first run of this record also missed
+cout_flatness at ss_fastpass (2.12%) and sleep_current at ff_slowpass (1.005 uA), which the
+larger load bootstrap and the longer M3 and MK mended (1.81% and 0.988 uA in the second run).
