@@ -384,21 +384,29 @@ def stops_block(corner, inputs):
     return stops
 
 
-def read_stops(path, expected):
-    stops = []
-    for words in read_fields(path, "stops block"):
-        if words[0] == "stop":
+def read_records(path, block, kind, keys, expected):
+    """Lines 'KIND N key value ...' of a block's file, each with every key, and no other lines."""
+    name = block.split()[0]
+    records = []
+    for words in read_fields(path, block):
+        if words[0] == kind:
             fields = dict(zip(words[2::2], words[3::2]))
             try:
-                stops.append({key: number(fields[key]) for key in
-                              ("decision", "cross", "out", "line", "open", "out_open", "read")}
-                             | {"stop": number(words[1])})
+                records.append({key: number(fields[key]) for key in keys} | {"index": number(words[1])})
             except KeyError as missing:
-                raise BlockError(f"stops: no {missing} in a stop line")
-        elif words[0] != "stops":
-            raise BlockError(f"stops: unread line {' '.join(words)}")
-    if len(stops) != expected:
-        raise BlockError(f"stops: {len(stops)} of {expected} stops")
+                raise BlockError(f"{name}: no {missing} in a {kind} line")
+        elif words[0] != name:
+            raise BlockError(f"{name}: unread line {' '.join(words)}")
+    if len(records) != expected:
+        raise BlockError(f"{name}: {len(records)} of {expected} {kind}s")
+    return records
+
+
+def read_stops(path, expected):
+    stops = read_records(path, "stops block", "stop",
+                         ("decision", "cross", "out", "line", "open", "out_open", "read"), expected)
+    for stop in stops:
+        stop["stop"] = stop.pop("index")
     return stops
 
 
@@ -447,18 +455,9 @@ def sampling_block(corner):
 
 
 def read_samples(path, expected):
-    samples = []
-    for words in read_fields(path, "sampling block"):
-        if words[0] == "sample":
-            fields = dict(zip(words[2::2], words[3::2]))
-            try:
-                samples.append({key: number(fields[key]) for key in ("at", "vin", "gap")})
-            except KeyError as missing:
-                raise BlockError(f"sampling: no {missing} in a sample line")
-        elif words[0] != "sampling":
-            raise BlockError(f"sampling: unread line {' '.join(words)}")
-    if len(samples) != expected:
-        raise BlockError(f"sampling: {len(samples)} of {expected} samples")
+    samples = read_records(path, "sampling block", "sample", ("at", "vin", "gap"), expected)
+    for sample in samples:
+        del sample["index"]
     return samples
 
 
