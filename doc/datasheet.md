@@ -1,14 +1,14 @@
 # hop-ramp datasheet
 
-hop-ramp is a single-ended 1.5-bit residue stage for the front of a duty-cycled 8-bit pipelined ADC, in IHP SG13G2 at 1.2 V. It is a comparator-based switched-capacitor stage: there is no op-amp, and the transfer is made by a coarse PMOS current ramp and a slower NMOS fine ramp, stopped by a continuous-time detector that compares the summing node x with a held replica node xr. Only the detector and its bias generator have to wake from power-down. The stage converts at 20 MS/s from a 400 MHz sequencer clock.
+hop-ramp is a single-ended 1.5-bit residue stage for the front of a duty-cycled 8-bit pipelined ADC, in IHP SG13G2 at 1.2 V. It is a comparator-based switched-capacitor stage: there is no op-amp, and the transfer is made by a coarse PMOS current ramp and a slower NMOS fine ramp, stopped by a continuous-time detector that compares the summing node x with a held replica node xr. Only the detector and its bias generator have to wake from power-down. The stage converts at 20 MS/s from a 400 MHz sequencer clock. It samples through bootstrapped NMOS switches onto a drawn array of unit MIM capacitors, so the sample holds near Nyquist without a sample-and-hold ahead of it.
 
 ```
- vin ─TG─┬─ bs ─┤Cs├─┐                 xr ─┐
+ vin ─SB─┬─ bs ─┤Cs├─┐                 xr ─┐
          │           ├─ x ─────────────► detector ─► stop_logic ─┬─► coarse off
- vref(D)─TG─ bs      │  (x ─TGa─ vcm)         ▲                   ├─► fine on, then off
- vin ─TG─┬─ out ┤Cf├─┤  (x ─┤Cos├─ kick)      pd                  └─► samp, once the load settles
-         │              (xr ─TGr─ vcm, xr ─┤Cr├─ vssa)
-         │
+ vref(D)─TG─ bs      │  (x ─SBa─ vcm)         ▲                   ├─► fine on, then off
+ vin ─SB─┬─ out ┤Cf├─┤  (x ─┤Cos├─ kick)      pd                  └─► samp, once the load settles
+         │              (xr ─SBr─ vcm, xr ─┤Cr├─ vssa)
+         │              SB: bootstrapped NMOS; Cs, Cf, Cos, Cr: one drawn array
  out ◄── coarse_source (up)  fine_sink (down)  preset (to ground)  ──► next stage
  vin ──► strongarm x2 ──► dp, dn ──► reference TGs
  bias_gen (pd) ──► detector, coarse_source, fine_sink        sequencer (RTL) ──► ctrl_buffer ──► phases
