@@ -10,10 +10,6 @@ vsupply supply 0 {vdd}
 * The stage samples for 20 ns and presets once, so the load's boost capacitors are charged and
 * samp is closed, and then the ramps stay off. An .ac run can't hold the bootstrapped switches
 * on, because their boost capacitors have no DC path, so the capacitance comes from a transient.
-* At ss_cold with the load's larger bootstrap the operating point needs a firmer rshunt than the
-* stage's. This bench reads no supply current, so the extra leakage does not bear on it.
-.option rshunt=1e10
-
 vin_source vin_s 0 {vcm}
 vphase phi1_d 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 vpreset preset_d 0 pwl(0 0 22.5n 0 22.55n {vdd} 25n {vdd} 25.05n 0)

@@ -6,6 +6,10 @@ hop_ramp wake-up from power-down
 .include references.inc
 .include stage_bench.inc
 vsupply supply 0 {vdd}
+
+* Every node leaks to ground through rshunt, about 46 nA at the stage's 10 GOhm, which would
+* stand in the sleep current. 100 GOhm still finds this bench's operating point.
+.option rshunt=1e11
 .param start=0
 
 * RUN AND INPUT

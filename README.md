@@ -156,4 +156,4 @@ The machine needs signoff, xschem, ngspice 45 with XSPICE d_cosim, Icarus Verilo
 - The capacitance of out is measured in a transient with a 20 mV triangle on out. An .ac run can't hold the bootstrapped switches on, because their boost capacitors have no DC path.
 - The fine ramp runs at S1/6.6 rather than S1/8, so the transfer ends well before the end of the phase at ss_cold.
 - The sequencer's d_cosim clock-to-output delay is 200 ps. The routed sequencer gives 0.65 to 0.82 ns from its clock port at typical (strobe, launched on the falling edge, 1.9 to 2.0 ns), so every phase lands about 0.5 ns later than in the benches. No transistor bench runs with the routed delays.
-- Every bench runs with rshunt = 100 GOhm, because the boost capacitors and the summing node have no DC path and the operating point fails without it (at ss_cold first, and at every corner once the capacitor array's units were drawn). It leaks 6 pA from x, about 0.4 uV over a transfer, and about 5 nA of the sleep current. The cout bench alone sets 10 GOhm, which its operating point at ss_cold needs and which would add about 46 nA to the sleep current elsewhere. Two conversions run before the measured ones, so the latches are set by the sequencer first.
+- Every bench runs with rshunt = 10 GOhm, because the boost capacitors and the summing node have no DC path and the operating point fails without it (at ss_cold first, then at every corner once the capacitor array's units were drawn, and at 100 GOhm in the cout bench at ss_cold once the load's bootstrap grew). It leaks 60 pA from x, about 4 uV over a transfer. All nodes together leak about 46 nA through it, so the wake bench, which reads the sleep current, sets 100 GOhm in its own deck. Two conversions run before the measured ones, so the latches are set by the sequencer first.

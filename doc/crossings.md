@@ -31,8 +31,9 @@ from its schematic, and signoff's own wording for each row is "met on the schema
   channels (74e3182). The benches that those touch were run again on that tree with
   `signoff sim crossings/hop_ramp_crossings.toml cout wake bootstrap stage --corner ... --samples 0`,
   41.2 minutes (197 CPU minutes). Their rows below come from that run, the others from the
-  first. Both ran with rshunt at 100 GOhm in every bench, as the stage's benches still do; the
-  cout bench has since set 10 GOhm in its own deck for its operating point at ss_cold.
+  first. Both ran with rshunt at 100 GOhm in every bench. It has since gone to 10 GOhm in the
+  stage's benches, for the cout bench's operating point at ss_cold, and the wake bench keeps
+  100 GOhm in its own deck.
 
 One row is missed: residue_low at ss_fastpass, 0.3492 V against 0.35 V, where the fit offset is
 -10.24 mV. It stands in `signoff/pending`. Every other row is met at every crossing.

@@ -69,7 +69,7 @@ Each note gives what failed, why, and what fixed it. Figures come from schematic
 ## Benches
 
 - **No operating point at ss_cold.** The boost capacitors of the bootstrapped switches and the summing node x have no DC path, and at -40 C the leakage that gmin leans on is too small, so gmin stepping, source stepping and the transient fallback all failed on the stage. Every bench now runs with rshunt = 1 TOhm, which leaks 1 pA.
-- **No operating point once the capacitor array was drawn.** Each of the array's 86 units and 83 dummies is the kit's cap_cmim, a 55 mOhm resistor in series with the MIM, so the stage gained about 170 nodes held only by 18 S to their plate and by rshunt. Dynamic gmin stepping, source stepping and the transient fallback all failed at tt, with the extracted array and with its schematic alike (the same deck with four separate capacitors converged). rshunt at 100 GOhm converged. Once the load's input bootstrap grew to 216 fF, the cout bench lost its operating point at ss_cold again. rshunt at 10 GOhm in every bench mended it, but every node leaks through rshunt, and the wake bench then read 1.035 uA asleep at ff_hot against 1 uA (a clean-clone .ci/run), where 100 GOhm gives 0.989 uA. rshunt is back at 100 GOhm, and the cout bench, which reads no supply current, sets 10 GOhm in its own deck.
+- **No operating point once the capacitor array was drawn.** Each of the array's 86 units and 83 dummies is the kit's cap_cmim, a 55 mOhm resistor in series with the MIM, so the stage gained about 170 nodes held only by 18 S to their plate and by rshunt. Dynamic gmin stepping, source stepping and the transient fallback all failed at tt, with the extracted array and with its schematic alike (the same deck with four separate capacitors converged). rshunt at 100 GOhm converged. Once the load's input bootstrap grew to 216 fF, the cout bench lost its operating point at ss_cold again. rshunt at 10 GOhm in every bench mended it, but every node leaks through rshunt, and the wake bench then read 1.035 uA asleep at ff_hot against 1 uA (a clean-clone .ci/run), where 100 GOhm gives 0.989 uA. rshunt stays at 10 GOhm, and the wake bench, which reads the sleep current, sets 100 GOhm in its own deck.
 - **x - xr at the input TGs' opening is not the replica's leftover.** The first offset breakdown printed it, and it followed vin by up to 60 mV, because TGa's own edge still moves out and bs through the input TGs when they open. The breakdown now splits out at x's crossing of xr, and the leftover is the cross term less the kick.
 - **The first detection was found in the sample phase.** det is undecided while x and xr are both held, so the breakdown took its high level there as the first detection. The first detection is now det's first rise after preset has pulled it low.
 - **The noise bench lost its trip point at ff_hot.** The larger input pair's gate leakage through the 1 GOhm loop resistor left inp 30 mV off the loop's voltage, so out missed vdd/2 and the figure was dropped. The loop resistor is now 1 MOhm.
