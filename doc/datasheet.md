@@ -47,6 +47,12 @@ The sequencer has clk (400 MHz), rst_n, run and done as inputs, and the five pha
 
 The stage is specified into the next stage of the pipeline, modelled in `spice/load_replica.spice`. Its input switch is a bootstrapped NMOS (5 um) that tracks out while this stage transfers, its sampling capacitors are two 75 fF cap_cmim, and its top-plate switch to vcm is a bootstrapped NMOS (2 um) that samp opens. It has its own replica node ld_ref, a copy of the top-plate switch onto 188 fF, and the residue is what that stage resolves, V(ld_in) - V(ld_top) + V(ld_ref). Its top-plate switches return through a vcm route of their own, as in a pipeline. Two StrongARM inputs of the next sub-ADC load ld_in. With this load out carries 256 to 300 fF during the transfer over the corners (ramp block of the model bench).
 
+## Sampling
+
+The input switches on bs and out and the switches that hold x and xr at vcm are bootstrapped NMOS, so their on-resistance and channel charge do not follow the level, and the sample is fixed when the summing node's switch opens. The sampling bench feeds the stage's sampling network, with its real gate drive and loads, a -1 dBFS sine through 100 Ohm and reads the charge held on x as a level. Near fs/2 (15/32 of 20 MS/s) the held sample reads 68.7 dB SNDR at tt, 69.5 dB at ss_cold and 80.2 dB at ff_hot, with a lag of 258, 380 and 196 ps behind the source at the switch's opening (`signoff sim` of the sampling bench at each corner with the sampling arithmetic of df4d9ab, extracted core, before the load's bootstrap grew; the tt run's samples were read again by that arithmetic). The figure hangs on x's share over Cs + Cf, which the bench reads from x's own motion (1.37 to 1.43); on one tt run it read 62.8 dB with the share at 1.15 and 76.2 dB at 1.35 (doc/design_failures.md). The CI run's figures are in the README. The row holds it to 60 dB at every corner.
+
+Cs, Cf, Cos and Cr are one drawn array of 5.09 fF units (3188 um2, `doc/cap_array.md`), and x and xr match within 0.0003% in capacitance on its extracted netlist.
+
 ## Performance
 
 Every figure below comes from `.ci/run` on a clean clone of commit a6242a6, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C), unless a row says otherwise. "Extracted core" means that the detector, coarse_source and fine_sink are simulated from their extracted layouts (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. Mismatch runs use 30 samples with fixed seeds at tt.
