@@ -33,7 +33,8 @@ The figures below come from `.ci/run` on a clean clone of commit 2e0e04a (its `s
 | wake-up | 200 ns | 90 | 140 | 87 | wake (ff_hot from signoff sim at 100 GOhm) | extracted core |
 | start-up, bad conversions among the last 4 of 8 | 0 | 0 | 0 | 0 | startup | extracted core |
 | bias loop gain | 0.8 | 0.53 | 0.54 | 0.53 | bias_loop | schematic |
-MODEL_ROWS
+| model against transistors, largest residue difference | 0.8 mV | 0.19 | | | model (signoff sim, tree of 865621f) | model and extracted core |
+| SNDR on the model, 4096 samples near fs/4 (stretch) | 47 dB | 47.33 | | | sndr | model |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer | RTL with the model |
 | sequencer setup slack, slow and fast corners, 5% derate | 0 ns or more | 0.31 | | | flow | routed sequencer |
 | sequencer hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.12 | | | flow | routed sequencer |
@@ -50,8 +51,10 @@ Rows of our own, from the design review:
 | TGa's gate drive down to the input switches' down | 50 ps or more | 288 | 451 | 208 | stage | extracted core |
 | input switches' gate drive down to the first transfer switch on | 50 ps or more | 715 | 1217 | 572 | stage | extracted core |
 | residue read drift | 0.1 mV | 0.007 | 0.012 | 0.004 | stage | extracted core |
-SAMPLING_ROWS
-COUT_ROW
+| held-sample SNDR near fs/2 (15/32 fs), -1 dBFS | 60 dB | 69.2 | 69.5 | 80.2 | sampling (ss_cold, ff_hot from signoff sim, tree of df4d9ab) | extracted core |
+| held sample's lag behind the source at TGa's opening, near fs/2 | | 263 ps | 380 ps | 196 ps | sampling (as above) | extracted core |
+| largest gate-source or gate-drain voltage of a bootstrap device | 1.65 V | 1.40 | | 1.49 | bootstrap (ff_hot from signoff sim, tree of 74e3182) | schematic |
+| Cout flatness, 0.3 to 0.85 V | 2% | | 1.91 | | cout (signoff sim, tree of 74e3182 with rshunt 10 GOhm) | extracted core |
 | reference switch mismatch | 500 Ohm | 83 | 242 | 32 | tgate | schematic |
 | TG unit on-resistance, worst | 5 kOhm | 1.53 | 3.14 | 0.78 | tgate | schematic |
 | bias generator starts from 0 V | yes | yes | yes | yes | bias_startup | schematic |
@@ -59,6 +62,8 @@ COUT_ROW
 | fine sink booster loop, phase margin | 60 degrees or more | 74.6 | 72.5 | 79.6 | fine_sink_loop | extracted |
 | sleep current | 1 uA | | | 0.989 | wake (signoff sim at 100 GOhm, tree of 74e3182) | extracted core |
 | conversion with no detection ends at tick 20, late raised, next three good | yes | yes | yes | yes | overrange | extracted core |
+
+The model bench at ss_cold and ff_hot, sampling_low, cout at tt and ff_hot and the sleep current at tt and ss_cold on the final cells were still running or not run when these notes were written; the record before the bootstraps had 0.20 and 0.79 mV of model agreement at ss_cold and ff_hot, and the cold crossings give 0.012 to 0.015 uA asleep. The block rows below them (tgate, fine_sink, fine_sink_loop, bias_startup, overrange) are those of the CI run of a6242a6, whose cells are unchanged but for the overrange bench's, which holds the new sampling network.
 
 The drawn cells, each with a configuration of kind analog in `signoff/` (DRC clean and LVS matched in the same run) and one row on that block alone, simulated from its extracted netlist:
 
@@ -69,11 +74,11 @@ The drawn cells, each with a configuration of kind analog in `signoff/` (DRC cle
 | fine_sink | 757 um2 | fine current from out at 0.6 V | 7.5 to 22 uA | 12.9 | 7.7 | 20.4 |
 | cap_array | 3188 um2 | x against xr in capacitance, every other port held, % | 0.1% | 0.00026 | 0.00024 | 0.00028 |
 
-Every row and part of the specification is built, and `signoff/pending` is empty. Four faults are planted, each a patch that signoff applies to a copy: a transmission gate whose PMOS takes en in place of enb (caught by sample_switch_resistance), coarse_source's out vias moved onto nd (caught by LVS), the vrefn reference switches left on the vcm group's enables, which moves the crossing levels that the model's blocks read (caught by function_tt), and a third done synchroniser stage in the sequencer with the late read left where it was (caught by the sequencer bench). The circuit fault on Cs's length went with Cs into the drawn array.
+Every row and part of the specification is built. `signoff/pending` holds one project row, residue_low at the crossing ss_fastpass (0.3492 V, outside CI, `doc/crossings.md`). Four faults are planted, each a patch that signoff applies to a copy: a transmission gate whose PMOS takes en in place of enb (caught by sample_switch_resistance), coarse_source's out vias moved onto nd (caught by LVS), the vrefn reference switches left on the vcm group's enables, which moves the crossing levels that the model's blocks read (caught by function_tt), and a third done synchroniser stage in the sequencer with the late read left where it was (caught by the sequencer bench). The circuit fault on Cs's length went with Cs into the drawn array.
 
 ![Residue and its error after the best fit at three corners, stage bench, extracted core](doc/plots/residue.png)
 
-The crossings of the specification's ranges (slow devices with fast passives, fast devices at 1.08 V, fast devices with slow passives, both skewed processes cold) are recorded in `doc/crossings.md`, from `make crossings`: every row is met there, and the fit offset runs from -8.1 to +8.2 mV over the eight corners. The model bench was not run at the crossings.
+The crossings of the specification's ranges (slow devices with fast passives, fast devices at 1.08 V, fast devices with slow passives, both skewed processes cold) are recorded in `doc/crossings.md`, from `make crossings` and a rerun of the benches that the last changes touch: every row is met there but residue_low at ss_fastpass (0.3492 V), and the fit offset runs from -10.2 to +4.4 mV over the crossings. The model and sampling benches were not run at the crossings.
 
 One whole-stage conversion takes about 30 s of one core with the three drawn cells extracted. The whole `.ci/run` took 36.0 and 35.7 minutes in those two runs on 8 cores, over the 30-minute aim: the model bench adds about 12 minutes of one core at each corner, and the Cs fault reruns the stage bench at tt (6 minutes). The model bench takes about 12 minutes at each corner (its block decks about 5, the transistor stage the rest), and the sndr bench about 5 minutes at tt.
 
