@@ -80,7 +80,7 @@ Every row and part of the specification is built. `signoff/pending` holds one pr
 
 The crossings of the specification's ranges (slow devices with fast passives, fast devices at 1.08 V, fast devices with slow passives, both skewed processes cold) are recorded in `doc/crossings.md`, from `make crossings` and a rerun of the benches that the last changes touch: every row is met there but residue_low at ss_fastpass (0.3492 V), and the fit offset runs from -10.2 to +4.4 mV over the crossings. The model and sampling benches were not run at the crossings.
 
-One whole-stage conversion takes about 30 s of one core with the three drawn cells extracted. The whole `.ci/run` took 36.0 and 35.7 minutes in those two runs on 8 cores, over the 30-minute aim: the model bench adds about 12 minutes of one core at each corner, and the Cs fault reruns the stage bench at tt (6 minutes). The model bench takes about 12 minutes at each corner (its block decks about 5, the transistor stage the rest), and the sndr bench about 5 minutes at tt.
+With the bootstraps and the array, one whole-stage conversion takes about 37 s of one core (the stage bench at tt, 20 conversions in 12.5 minutes, drawn cells extracted). The clean-clone `.ci/run` of 2e0e04a was still running after 75 minutes on 8 cores when these notes were written, far over the 30-minute aim: the sampling benches add about 20 minutes of one core each at four corner runs, and the model bench's stops block runs the whole stage again at each corner. The sndr bench takes about 5 minutes at tt.
 
 ## Drawn cells
 
