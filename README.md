@@ -51,8 +51,8 @@ Rows of our own, from the design review:
 | TGa's gate drive down to the input switches' down | 50 ps or more | 288 | 451 | 208 | stage | extracted core |
 | input switches' gate drive down to the first transfer switch on | 50 ps or more | 715 | 1217 | 572 | stage | extracted core |
 | residue read drift | 0.1 mV | 0.007 | 0.012 | 0.004 | stage | extracted core |
-| held-sample SNDR near fs/2 (15/32 fs), -1 dBFS | 60 dB | 69.2 | 69.5 | 80.2 | sampling (ss_cold, ff_hot from signoff sim, tree of df4d9ab) | extracted core |
-| held sample's lag behind the source at TGa's opening, near fs/2 | | 263 ps | 380 ps | 196 ps | sampling (as above) | extracted core |
+| held-sample SNDR near fs/2 (15/32 fs), -1 dBFS | 60 dB | 69.2 | 66.9 | 70.0 | sampling | extracted core |
+| held sample's lag behind the source at TGa's opening, near fs/2 | | 263 ps | 383 ps | 205 ps | sampling | extracted core |
 | largest gate-source or gate-drain voltage of a bootstrap device | 1.65 V | 1.40 | | 1.49 | bootstrap (ff_hot from signoff sim, tree of 74e3182) | schematic |
 | Cout flatness, 0.3 to 0.85 V | 2% | | 1.91 | | cout (signoff sim, tree of 74e3182 with rshunt 10 GOhm) | extracted core |
 | reference switch mismatch | 500 Ohm | 83 | 242 | 32 | tgate | schematic |

@@ -49,7 +49,7 @@ The stage is specified into the next stage of the pipeline, modelled in `spice/l
 
 ## Sampling
 
-The input switches on bs and out and the switches that hold x and xr at vcm are bootstrapped NMOS, so their on-resistance and channel charge do not follow the level, and the sample is fixed when the summing node's switch opens. The sampling bench feeds the stage's sampling network, with its real gate drive and loads, a -1 dBFS sine through 100 Ohm and reads the charge held on x as a level. Near fs/2 (15/32 of 20 MS/s) the held sample reads 68.7 dB SNDR at tt, 69.5 dB at ss_cold and 80.2 dB at ff_hot, with a lag of 258, 380 and 196 ps behind the source at the switch's opening (`signoff sim` of the sampling bench at each corner with the sampling arithmetic of df4d9ab, extracted core, before the load's bootstrap grew; the tt run's samples were read again by that arithmetic). The figure hangs on x's share over Cs + Cf, which the bench reads from x's own motion (1.37 to 1.43); on one tt run it read 62.8 dB with the share at 1.15 and 76.2 dB at 1.35 (doc/design_failures.md). The CI run's figures are in the README. The row holds it to 60 dB at every corner.
+The input switches on bs and out and the switches that hold x and xr at vcm are bootstrapped NMOS, so their on-resistance and channel charge do not follow the level, and the sample is fixed when the summing node's switch opens. The sampling bench feeds the stage's sampling network, with its real gate drive and loads, a -1 dBFS sine through 100 Ohm and reads the charge held on x as a level. Near fs/2 (15/32 of 20 MS/s) the held sample reads 69.2 dB SNDR at tt, 66.9 dB at ss_cold and 70.0 dB at ff_hot, with a lag of 263, 383 and 205 ps behind the source at the switch's opening (sampling bench in the clean-clone `.ci/run` of 2e0e04a, extracted core). The same network with CMOS switches read 44.6 dB at tt. The figure hangs on x's share over Cs + Cf, which the bench reads from x's own motion (1.37 to 1.43); on one tt run it read 62.8 dB with the share at 1.15 and 76.2 dB at 1.35 (doc/design_failures.md). The row holds it to 60 dB at every corner.
 
 Cs, Cf, Cos and Cr are one drawn array of 5.09 fF units (3188 um2, `doc/cap_array.md`), and x and xr match within 0.0003% in capacitance on its extracted netlist.
 
