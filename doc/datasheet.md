@@ -55,7 +55,7 @@ Cs, Cf, Cos and Cr are one drawn array of 5.09 fF units (3188 um2, `doc/cap_arra
 
 ## Performance
 
-Every figure below comes from `.ci/run` on a clean clone of commit a6242a6, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C), unless a row says otherwise. "Extracted core" means that the detector, coarse_source and fine_sink are simulated from their extracted layouts (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. Mismatch runs use 30 samples with fixed seeds at tt.
+The tables in this section are those of the stage before the bootstrapped switches and the drawn capacitor array, and have not been redone for the present stage; the README's tables have its figures, with the run that made each. Every figure below comes from `.ci/run` on a clean clone of commit a6242a6, at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C), unless a row says otherwise. "Extracted core" means that the detector, coarse_source and fine_sink are simulated from their extracted layouts (Magic, capacitance only) and every other cell from its schematic with estimated wire loads. Mismatch runs use 30 samples with fixed seeds at tt.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
