@@ -33,7 +33,7 @@ The figures below come from `.ci/run` on a clean clone of commit 2e0e04a (its `s
 | wake-up | 200 ns | 90 | 140 | 87 | wake (ff_hot from signoff sim at 100 GOhm) | extracted core |
 | start-up, bad conversions among the last 4 of 8 | 0 | 0 | 0 | 0 | startup | extracted core |
 | bias loop gain | 0.8 | 0.53 | 0.54 | 0.53 | bias_loop | schematic |
-| model against transistors, largest residue difference | 0.8 mV | 0.19 | | | model (signoff sim, tree of 865621f) | model and extracted core |
+| model against transistors, largest residue difference | 0.8 mV | 0.16 | 0.12 | | model (ff_hot still running) | model and extracted core |
 | SNDR on the model, 4096 samples near fs/4 (stretch) | 47 dB | 47.33 | | | sndr | model |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer | RTL with the model |
 | sequencer setup slack, slow and fast corners, 5% derate | 0 ns or more | 0.31 | | | flow | routed sequencer |
@@ -54,16 +54,17 @@ Rows of our own, from the design review:
 | held-sample SNDR near fs/2 (15/32 fs), -1 dBFS | 60 dB | 69.2 | 66.9 | 70.0 | sampling | extracted core |
 | held sample's lag behind the source at TGa's opening, near fs/2 | | 263 ps | 383 ps | 205 ps | sampling | extracted core |
 | largest gate-source or gate-drain voltage of a bootstrap device | 1.65 V | 1.40 | | 1.49 | bootstrap (ff_hot from signoff sim, tree of 74e3182) | schematic |
-| Cout flatness, 0.3 to 0.85 V | 2% | | 1.91 | | cout (signoff sim, tree of 74e3182 with rshunt 10 GOhm) | extracted core |
+| Cout flatness, 0.3 to 0.85 V | 2% | 0.77 | 1.91 | 0.91 | cout | extracted core |
+| held-sample SNDR at 3/32 fs, -1 dBFS | 60 dB | 85.8 | | | sampling_low | extracted core |
 | reference switch mismatch | 500 Ohm | 83 | 242 | 32 | tgate | schematic |
 | TG unit on-resistance, worst | 5 kOhm | 1.53 | 3.14 | 0.78 | tgate | schematic |
 | bias generator starts from 0 V | yes | yes | yes | yes | bias_startup | schematic |
 | fine sink output resistance, 0.25 to 0.85 V | 50 MOhm or more | 273 | 790 | 100 | fine_sink | extracted |
 | fine sink booster loop, phase margin | 60 degrees or more | 74.6 | 72.5 | 79.6 | fine_sink_loop | extracted |
-| sleep current | 1 uA | | | 0.989 | wake (signoff sim at 100 GOhm, tree of 74e3182) | extracted core |
+| sleep current | 1 uA | | | 0.989 | wake (signoff sim of the final wake deck at 100 GOhm) | extracted core |
 | conversion with no detection ends at tick 20, late raised, next three good | yes | yes | yes | yes | overrange | extracted core |
 
-The model bench at ss_cold and ff_hot, sampling_low, cout at tt and ff_hot and the sleep current at tt and ss_cold on the final cells were still running or not run when these notes were written; the record before the bootstraps had 0.20 and 0.79 mV of model agreement at ss_cold and ff_hot, and the cold crossings give 0.012 to 0.015 uA asleep. The block rows below them (tgate, fine_sink, fine_sink_loop, bias_startup, overrange) are those of the CI run of a6242a6, whose cells are unchanged but for the overrange bench's, which holds the new sampling network.
+The model bench at ff_hot was still running, and the sleep current at tt and ss_cold on the final wake deck was not run, when these notes were written; the record before the bootstraps had 0.79 mV of model agreement at ff_hot, and the cold crossings give 0.012 to 0.015 uA asleep. The model's own sub-ADC decided otherwise for one input at ss_cold, inside the redundancy. The block rows below them (tgate, fine_sink, fine_sink_loop, bias_startup, overrange) are those of the CI run of a6242a6, whose cells are unchanged but for the overrange bench's, which holds the new sampling network.
 
 The drawn cells, each with a configuration of kind analog in `signoff/` (DRC clean and LVS matched in the same run) and one row on that block alone, simulated from its extracted netlist:
 
