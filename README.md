@@ -33,7 +33,7 @@ The figures below come from `.ci/run` on a clean clone of commit 2e0e04a (its `s
 | wake-up | 200 ns | 90 | 140 | 87 | wake (ff_hot from signoff sim at 100 GOhm) | extracted core |
 | start-up, bad conversions among the last 4 of 8 | 0 | 0 | 0 | 0 | startup | extracted core |
 | bias loop gain | 0.8 | 0.53 | 0.54 | 0.53 | bias_loop | schematic |
-| model against transistors, largest residue difference | 0.8 mV | 0.16 | 0.12 | | model (ff_hot still running) | model and extracted core |
+| model against transistors, largest residue difference | 0.8 mV | 0.16 | 0.12 | 0.14 | model | model and extracted core |
 | SNDR on the model, 4096 samples near fs/4 (stretch) | 47 dB | 47.33 | | | sndr | model |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sequencer | RTL with the model |
 | sequencer setup slack, slow and fast corners, 5% derate | 0 ns or more | 0.31 | | | flow | routed sequencer |
@@ -64,7 +64,7 @@ Rows of our own, from the design review:
 | sleep current | 1 uA | | | 0.989 | wake (signoff sim of the final wake deck at 100 GOhm) | extracted core |
 | conversion with no detection ends at tick 20, late raised, next three good | yes | yes | yes | yes | overrange | extracted core |
 
-The model bench at ff_hot was still running, and the sleep current at tt and ss_cold on the final wake deck was not run, when these notes were written; the record before the bootstraps had 0.79 mV of model agreement at ff_hot, and the cold crossings give 0.012 to 0.015 uA asleep. The model's own sub-ADC decided otherwise for one input at ss_cold, inside the redundancy. The block rows below them (tgate, fine_sink, fine_sink_loop, bias_startup, overrange) are those of the CI run of a6242a6, whose cells are unchanged but for the overrange bench's, which holds the new sampling network.
+In that run every spec row of hop_ramp but sleep_current at ff_hot passed (35 of 36 items); its faults were still running when these notes were written. The sleep current at tt and ss_cold on the final wake deck was not run; the cold crossings give 0.012 to 0.015 uA asleep. The model's own sub-ADC decided otherwise for one input at ss_cold, inside the redundancy. The block rows below them (tgate, fine_sink, fine_sink_loop, bias_startup, overrange) are those of the CI run of a6242a6, whose cells are unchanged but for the overrange bench's, which holds the new sampling network.
 
 The drawn cells, each with a configuration of kind analog in `signoff/` (DRC clean and LVS matched in the same run) and one row on that block alone, simulated from its extracted netlist:
 
