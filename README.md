@@ -47,7 +47,7 @@ Rows of our own, from the design review:
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
 | fit offset | -15 to 15 mV | 0.71 | -3.08 | -0.85 | stage | extracted core |
-| lowest, highest residue | 0.35 to 0.85 V | 0.360, 0.841 | 0.356, 0.837 | 0.359, 0.839 | stage | extracted core |
+| lowest, highest residue of the 16 inputs (0.355 to 0.845 V) | 0.35 to 0.85 V | 0.360, 0.841 | 0.356, 0.837 | 0.359, 0.839 | stage | extracted core |
 | TGa's gate drive down to the input switches' down | 50 ps or more | 288 | 451 | 208 | stage | extracted core |
 | input switches' gate drive down to the first transfer switch on | 50 ps or more | 715 | 1217 | 572 | stage | extracted core |
 | residue read drift | 0.1 mV | 0.007 | 0.012 | 0.004 | stage | extracted core |
@@ -63,6 +63,8 @@ Rows of our own, from the design review:
 | fine sink booster loop, phase margin | 60 degrees or more | 74.6 | 72.5 | 79.6 | fine_sink_loop | extracted |
 | sleep current | 1 uA | | | 0.989 | wake (signoff sim of the final wake deck at 100 GOhm) | extracted core |
 | conversion with no detection ends at tick 20, late raised, next three good | yes | yes | yes | yes | overrange | extracted core |
+
+At inputs of 0.35 and 0.85 V, the ends of the range, the residue leaves 0.35 to 0.85 V by about the fit's offset: it falls below 0.35 V at ss_cold and ff_hot and rises above 0.85 V at tt.
 
 In that run every spec row of hop_ramp but sleep_current at ff_hot passed (35 of 36 items); its faults were still running when these notes were written. The sleep current at tt and ss_cold on the final wake deck was not run; the cold crossings give 0.012 to 0.015 uA asleep. The model's own sub-ADC decided otherwise for one input at ss_cold, inside the redundancy. The block rows below them (tgate, fine_sink, fine_sink_loop, bias_startup, overrange) are those of the CI run of a6242a6, whose cells are unchanged but for the overrange bench's, which holds the new sampling network.
 

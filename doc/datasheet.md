@@ -43,6 +43,8 @@ The sequencer has clk (400 MHz), rst_n, run and done as inputs, and the five pha
 | references | from sources of 50 Ohm in the benches, vin from 100 Ohm |
 | supply and ground returns | 1 Ohm each in the benches |
 
+At inputs of 0.35 and 0.85 V the residue can leave 0.35 to 0.85 V by the stage's offset: it falls below 0.35 V at ss_cold and ff_hot and rises above 0.85 V at tt.
+
 ## Load
 
 The stage is specified into the next stage of the pipeline, modelled in `spice/load_replica.spice`. Its input switch is a bootstrapped NMOS (5 um) that tracks out while this stage transfers, its sampling capacitors are two 75 fF cap_cmim, and its top-plate switch to vcm is a bootstrapped NMOS (2 um) that samp opens. It has its own replica node ld_ref, a copy of the top-plate switch onto 188 fF, and the residue is what that stage resolves, V(ld_in) - V(ld_top) + V(ld_ref). Its top-plate switches return through a vcm route of their own, as in a pipeline. Two StrongARM inputs of the next sub-ADC load ld_in. With this load out carries 256 to 300 fF during the transfer over the corners (ramp block of the model bench).
@@ -83,7 +85,7 @@ Further rows of the project, from the same run:
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
 | offset of the residue's best-fit line | -15 to 15 mV | 3.97 | 0.64 | 1.21 | extracted core, stage bench |
-| lowest and highest residue | 0.35 to 0.85 V | 0.364, 0.844 | 0.360, 0.841 | 0.361, 0.841 | extracted core, stage bench |
+| lowest, highest residue of the 16 inputs (0.355 to 0.845 V) | 0.35 to 0.85 V | 0.364, 0.844 | 0.360, 0.841 | 0.361, 0.841 | extracted core, stage bench |
 | TGa open to input TGs open | 50 ps or more | 186 | 267 | 141 | extracted core, stage bench |
 | input TGs open to transfer switches closed | 50 ps or more | 394 | 649 | 296 | extracted core, stage bench |
 | change of the read residue from 1 to 2 ns after samp opens | 0.1 mV | 0.005 | 0.006 | 0.005 | extracted core, stage bench |
